@@ -1,0 +1,49 @@
+# ==========================================================================
+# Makefile   goshrx build, design runs and sign-off
+# ==========================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps gmid reach run test unit signoff sim clean
+
+all: gmid reach
+
+# Python packages the project imports
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# gm/ID tables
+gmid: deps
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# model reach study
+reach: deps
+	$(PYTHON) tools/reach.py
+
+# main job: the function bench at the typical corner
+run: deps
+	$(SIGNOFF) sim signoff/goshrx.toml func --corner tt
+
+# tests: unit tests, then every sign-off configuration whole
+test: unit signoff
+
+unit: deps
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# one bench at one corner while designing: make sim BENCH=ac CORNER=tt
+BENCH  ?= ac
+CORNER ?= tt
+sim:
+	$(SIGNOFF) sim signoff/goshrx.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

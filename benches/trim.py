@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# trim.py   trimmed rejection and noise figure at one corner
+# ==========================================================================
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from goshrx import measure, spice, trimsearch  # noqa: E402
+from goshrx.fixture import fixture, reference_check  # noqa: E402
+
+POINTS = [("0g5", 0.5e9, 0), ("1g0", 1.0e9, 1), ("1g6", 1.6e9, 1)]
+NOISE_HZ = 0.8e9
+NOISE_BAND = 0
+NOISE_FILE = "trim_noise.txt"
+
+# noise groups, by instance path below xdut.xcore
+GROUPS = [
+    ("h1_source", r"xhpf1\.x(mo1|ro1|md1|rd1|rf1|cf1)\."),
+    ("n1_sink",   r"xhpf1\.x(mo2|ro2|md2|rd2|rf2|cf2)\."),
+    ("r1",        r"xhpf1\.xr1\."),
+    ("rz",        r"xhpf1\.xrz\."),
+    ("h1",        r"xhpf1\."),
+    ("h2_sink",   r"xhpf2\.x(mo1|ro1|md1|rd1|rf1|cf1)\."),
+    ("h2",        r"xhpf2\."),
+    ("lna",       r"xlna\."),
+    ("sub",       r"xsub\."),
+    ("bias",      r"xbias\."),
+]
+
+
+def noise_deck(h1, h2, vdd):
+    control = ["op"]
+    control += reference_check().strip().splitlines()
+    control += [f"ac lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
+                "let g_re = real(v(mix))",
+                "let g_im = imag(v(mix))",
+                'echo "GAIN $&g_re $&g_im"',
+                f"noise v(mix) vs lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
+                "setplot noise1",
+                f"print all > {NOISE_FILE}"]
+    deck = fixture(vdd, h1, h2, enable=1, band=NOISE_BAND)
+    return deck + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def noise_figure(h1, h2, env):
+    text = spice.run("trim_noise", noise_deck(h1, h2, env["vdd"]), env=env)
+    gain = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "GAIN":
+            gain = complex(float(words[1]), float(words[2]))
+    path = env["dir"] / NOISE_FILE
+    if gain is None or not path.exists():
+        raise spice.SpiceError("trim_noise: gain or noise output missing")
+
+    # per-device densities are V/sqrt(Hz) and add in power
+    total, devices = None, {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"onoise_(\S+) = (\S+)$", line.strip())
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name == "spectrum":
+            total = value ** 2
+        elif re.search(r"\.n(sg13_lv_[np]mos|r1)$", name):
+            devices[name] = value ** 2
+    if total is None or not devices:
+        raise spice.SpiceError("trim_noise: no output noise in the noise plot")
+
+    shares = {label: 0.0 for label, _ in GROUPS}
+    for name, power in devices.items():
+        for label, pattern in GROUPS:
+            if re.search(r"xcore\." + pattern, name):
+                shares[label] += power
+                break
+    return measure.noise_figure_db(total, abs(gain)), {k: 100 * v / total for k, v in shares.items()}
+
+
+def main():
+    env = spice.environment()
+    figures = {}
+    headroom = []
+    for label, f1, band in POINTS:
+        choice = trimsearch.best_code(f1, band, env=env)
+        headroom.append(choice["headroom_v"])
+        figures[f"rej_{label}_db"] = choice["rej_db"]
+        figures[f"loss_{label}_db"] = choice["loss_db"]
+        figures[f"h1_code_{label}"] = choice["h1"]
+        figures[f"h2_code_{label}"] = choice["h2"]
+        figures[f"evaluations_{label}"] = choice["evaluations"]
+
+    choice = trimsearch.best_code(NOISE_HZ, NOISE_BAND, env=env)
+    headroom.append(choice["headroom_v"])
+    nf_db, shares = noise_figure(choice["h1"], choice["h2"], env)
+    figures["nf_0g8_db"] = nf_db
+    figures["h1_code_0g8"] = choice["h1"]
+    figures["h2_code_0g8"] = choice["h2"]
+    figures["loss_0g8_db"] = choice["loss_db"]
+    figures["h1_headroom_v"] = min(headroom)
+    for label, share in shares.items():
+        figures[f"noise_{label}_pct"] = share
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, ValueError) as exc:
+        print(f"trim: {exc}", file=sys.stderr)
+        sys.exit(1)
