@@ -16,7 +16,7 @@ deps:
 
 # gm/ID tables
 gmid: deps
-	$(PYTHON) tools/gmid.py --out build/gmid
+	$(PYTHON) tools/gmid.py --out build/gmid --png doc/gmid.png
 
 # model reach study
 reach: deps

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from goshrx import measure, spice, trimsearch  # noqa: E402
+from goshrx.model import LOSS_LIMIT_DB  # noqa: E402
 from goshrx.fixture import fixture, reference_check  # noqa: E402
 
 POINTS = [("0g5", 0.5e9, 0), ("1g0", 1.0e9, 1), ("1g6", 1.6e9, 1)]
@@ -85,7 +86,9 @@ def main():
     for label, f1, band in POINTS:
         choice = trimsearch.best_code(f1, band, env=env)
         headroom.append(choice["headroom_v"])
-        figures[f"rej_{label}_db"] = choice["rej_db"]
+        # a pair beyond the loss limit gives no rejection figure, so the row fails
+        if choice["loss_db"] <= LOSS_LIMIT_DB:
+            figures[f"rej_{label}_db"] = choice["rej_db"]
         figures[f"loss_{label}_db"] = choice["loss_db"]
         figures[f"h1_code_{label}"] = choice["h1"]
         figures[f"h2_code_{label}"] = choice["h2"]

@@ -5,26 +5,26 @@
 .subckt goshrx_hpf1 x n1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd vss ibp_h1 ibn_h1g ibn_n1
 
 * gate coupling and bias
-XCC1     x        g1       cap_cmim w=61.1u l=61.1u                               $ 5.6 pF, 20 times Cgs
-XMGB     ibn_h1g  ibn_h1g  gb1      vss      sg13_lv_nmos w=4u l=1u ng=2          $ gm/ID 15, pin near 0.4 V
-XRGB     gb1      vss      vss      rppd w=2u l=15.12u                            $ 2 kohm, gate 40 mV above vss
-XRG1     gb1      g1       vss      rhigh w=1u l=22u                              $ 30 kohm, 2 MHz with XCC1
+XCC1     x        g1       cap_cmim w=61.1u l=61.1u                               $ 5.6 pF, 1 % divider loss with Cgs
+XMGB     ibn_h1g  ibn_h1g  gb1      vss      sg13_lv_nmos w=4u l=1u ng=2          $ gm/ID 15, pin 0.5 to 0.65 V
+XRGB     gb1      vss      vss      rppd w=2u l=15.12u                            $ 2 kohm, gate 40 or 80 mV above vss
+XRG1     gb1      g1       vss      rhigh w=1u l=22u                              $ 30 kohm, 1 MHz with XCC1
 
 * H1
-XMH1     n1       g1       s1       s1       sg13_lv_pmos w=100u l=0.13u ng=20    $ gm/ID 9, 6 mS at 0.7 mA
+XMH1     n1       g1       s1       s1       sg13_lv_pmos w=100u l=0.13u ng=20    $ gm/ID 10, 9 mS at 0.88 mA, low band
 
 * H1 source, mirror of ibp_h1
 XMD1     ibp_h1   ibp_h1   d1       d1       sg13_lv_pmos w=6.86u l=0.25u ng=1    $ 1/43.75 of the output
 XRD1     vdd      d1       vss      rppd w=2u l=10.5u                             $ 1.40 kohm
 XRF1     ibp_h1   pg1      vss      rppd w=1u l=77u                               $ 20 kohm gate filter
 XCF1     pg1      vdd      cap_cmim w=40u l=40u                                   $ 2.4 pF, 3 MHz
-XMO1     s1       pg1      o1       o1       sg13_lv_pmos w=300u l=0.25u ng=30    $ gm/ID 11, 0.7 mA, L for matching, Cdb in the C1 offset
+XMO1     s1       pg1      o1       o1       sg13_lv_pmos w=300u l=0.25u ng=30    $ gm/ID 12, 0.88 mA, L for matching, Cdb in the C1 offset
 XRO1     vdd      o1       vss      rppd w=20u l=2.19u                            $ 32 ohm, lifts ro and cuts noise
 
 * C1 array
 * bit 0
 XC1_0_0  s1       a1_0_0   cap_cmim w=6.27u l=6.27u                               $ unit 59 fF
-XS1_0_0  a1_0_0   h1_b0    vss      vss      sg13_lv_nmos w=8u l=0.13u ng=4       $ 66 ohm, R_on C 4.4 ps
+XS1_0_0  a1_0_0   h1_b0    vss      vss      sg13_lv_nmos w=8u l=0.13u ng=4       $ 82 ohm, R_on C 4.9 ps
 * bit 1
 XC1_1_0  s1       a1_1_0   cap_cmim w=6.27u l=6.27u
 XS1_1_0  a1_1_0   h1_b1    vss      vss      sg13_lv_nmos w=8u l=0.13u ng=4
@@ -96,10 +96,10 @@ XCZ      n1       nz       cap_cmim w=38.5u l=38.5u                             
 XRZ      nz       vss      vss      rppd w=2u l=35.88u                            $ Rz 4700 ohm, below Cz for a DC path
 
 * N1 sink, mirror of ibn_n1
-XMD2     ibn_n1   ibn_n1   d2       vss      sg13_lv_nmos w=2.79u l=0.25u ng=1    $ 1/31.5 of the output
+XMD2     ibn_n1   ibn_n1   d2       vss      sg13_lv_nmos w=2.8u l=0.25u ng=1     $ 1/32.8 of the output
 XRD2     d2       vss      vss      rppd w=2u l=17.9u                             $ 2.36 kohm
 XRF2     ibn_n1   ng1      vss      rppd w=1u l=77u                               $ 20 kohm gate filter
 XCF2     ng1      vss      cap_cmim w=40u l=40u                                   $ 2.4 pF, 3 MHz
-XMO2     n1       ng1      o2       vss      sg13_lv_nmos w=88u l=0.25u ng=11     $ gm/ID 13, 0.52 mA, 0.75 of H1
-XRO2     o2       vss      vss      rppd w=10u l=2.62u                            $ 75 ohm, lifts ro and cuts noise
+XMO2     n1       ng1      o2       vss      sg13_lv_nmos w=92u l=0.25u ng=11     $ gm/ID 13, 0.67 mA, 0.75 of H1
+XRO2     o2       vss      vss      rppd w=10u l=2.5u                             $ 72 ohm, lifts ro and cuts noise
 .ends goshrx_hpf1

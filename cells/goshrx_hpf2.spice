@@ -6,26 +6,30 @@
 
 * gate coupling and bias
 XCC2     n1       g2       cap_cmim w=33.7u l=33.7u                               $ 1.70 pF
-XMGR     ibn_h2g  ibn_h2g  gr2      vss      sg13_lv_nmos w=2.60u l=0.13u ng=1    $ H2 replica at 1/40
-XMGL     gr2      gr2      vss      vss      sg13_lv_nmos w=10u l=1u ng=2         $ gm/ID 17, S2 near 0.35 V
-XRG2     ibn_h2g  g2       vss      rhigh w=1u l=22u                              $ 30 kohm, 11 MHz with XCC2
+XMGA     ibn_h2g  ibn_h2g  vss      vss      sg13_lv_nmos w=4u l=1u ng=2          $ gm/ID 15, pin near 0.5 V
+XMGB     pr2      ibn_h2g  vss      vss      sg13_lv_nmos w=4u l=1u ng=2          $ copies the line into the PMOS pair
+XMGC     pr2      pr2      vdd      vdd      sg13_lv_pmos w=8u l=1u ng=2          $ gm/ID 15
+XMGD     gt2      pr2      vdd      vdd      sg13_lv_pmos w=8u l=1u ng=2          $ feeds the replica stack from vdd
+XMGR     gt2      gt2      gr2      vss      sg13_lv_nmos w=2.60u l=0.13u ng=1    $ H2 replica at 1/40
+XMGL     gr2      gr2      vss      vss      sg13_lv_nmos w=20u l=1u ng=4         $ gm/ID 18, S2 near 0.28 V
+XRG2     gt2      g2       vss      rhigh w=1u l=22u                              $ 30 kohm, 3 MHz with XCC2
 
 * H2
-XMH2     out      g2       s2       vss      sg13_lv_nmos w=104u l=0.13u ng=26    $ gm/ID 11, 5.5 mS at 0.5 mA
+XMH2     out      g2       s2       vss      sg13_lv_nmos w=104u l=0.13u ng=26    $ gm/ID 14, 12 mS at 0.89 mA, low band
 
 * H2 sink, mirror of ibn_h2
-XMD1     ibn_h2   ibn_h2   d1       vss      sg13_lv_nmos w=2.6u l=0.25u ng=1     $ 1/40.0 of the output
+XMD1     ibn_h2   ibn_h2   d1       vss      sg13_lv_nmos w=3.9u l=0.25u ng=1     $ 1/40 of the output
 XRD1     d1       vss      vss      rppd w=2u l=15.12u                            $ 2.00 kohm
 XRF1     ibn_h2   ng2      vss      rppd w=1u l=77u                               $ 20 kohm gate filter
 XCF1     ng2      vss      cap_cmim w=40u l=40u                                   $ 2.4 pF, 3 MHz
-XMO1     s2       ng2      o1       vss      sg13_lv_nmos w=104u l=0.25u ng=13    $ gm/ID 13, 0.5 mA
+XMO1     s2       ng2      o1       vss      sg13_lv_nmos w=156u l=0.25u ng=13    $ gm/ID 14, 0.89 mA
 XRO1     o1       vss      vss      rppd w=10u l=1.65u                            $ 50 ohm, lifts ro and cuts noise
 
 * C2 array
 XC2F     s2       vss      cap_cmim w=17.4u l=17.4u                               $ 454 fF offset for the step budget
 * bit 0
 XC2_0_0  s2       a2_0_0   cap_cmim w=9.49u l=9.49u                               $ unit 135 fF
-XS2_0_0  a2_0_0   h2_b0    vss      vss      sg13_lv_nmos w=20u l=0.13u ng=8      $ 47 ohm, R_on C 4.5 ps
+XS2_0_0  a2_0_0   h2_b0    vss      vss      sg13_lv_nmos w=20u l=0.13u ng=8      $ 33 ohm, R_on C 4.5 ps
 * bit 1
 XC2_1_0  s2       a2_1_0   cap_cmim w=9.49u l=9.49u
 XS2_1_0  a2_1_0   h2_b1    vss      vss      sg13_lv_nmos w=20u l=0.13u ng=8
@@ -92,10 +96,10 @@ XC2_4_15 s2       a2_4_15  cap_cmim w=9.49u l=9.49u
 XS2_4_15 a2_4_15  h2_b4    vss      vss      sg13_lv_nmos w=20u l=0.13u ng=8
 
 * swap sink, mirror of ibn_swap matched to the H2 sink
-XMD2     ibn_swap ibn_swap d2       vss      sg13_lv_nmos w=2.6u l=0.25u ng=1     $ 1/40.0 of the output
+XMD2     ibn_swap ibn_swap d2       vss      sg13_lv_nmos w=3.9u l=0.25u ng=1     $ 1/40 of the output
 XRD2     d2       vss      vss      rppd w=2u l=15.12u                            $ 2.00 kohm
 XRF2     ibn_swap ng3      vss      rppd w=1u l=77u                               $ 20 kohm gate filter
 XCF2     ng3      vss      cap_cmim w=40u l=40u                                   $ 2.4 pF, 3 MHz
-XMO2     out      ng3      o2       vss      sg13_lv_nmos w=104u l=0.25u ng=13    $ takes H2's 0.5 mA with rejection off
+XMO2     out      ng3      o2       vss      sg13_lv_nmos w=156u l=0.25u ng=13    $ takes H2's 0.89 mA with rejection off
 XRO2     o2       vss      vss      rppd w=10u l=1.65u                            $ 50 ohm, lifts ro and cuts noise
 .ends goshrx_hpf2

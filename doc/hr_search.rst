@@ -36,7 +36,7 @@ The rules below are binding on the first design.
      - A reading that holds the wanted signal rewards cancelling it. From a
        perfect null with equal wanted and blocker, two H2 steps lower the
        reading from 0.563 to 0.459 while rejection falls to about 6 dB.
-   * - Each reading answers a measurement request that the search issues
+   * - Each reading answers a measurement request that the search sends
        after a programmable settling wait, longer after a change of hr_en or
        hr_band than after a code step. valid answers only a measurement
        begun after its request, and the testbench delivers delayed readings.

@@ -82,10 +82,13 @@ def parse_sweep(text):
 
 
 def score(result):
+    """Rejection for pairs within the loss limit, else a rank that falls with the excess loss."""
     if not math.isfinite(result["rej_db"]):
         return -math.inf
-    penalty = LOSS_PENALTY_DB if result["loss_db"] > model.LOSS_LIMIT_DB else 0.0
-    return result["rej_db"] - penalty
+    excess = result["loss_db"] - model.LOSS_LIMIT_DB
+    if excess > 0:
+        return -LOSS_PENALTY_DB - 10 * excess
+    return result["rej_db"]
 
 
 def best_code(f1_hz, band, env=None, start=None):
@@ -103,7 +106,7 @@ def best_code(f1_hz, band, env=None, start=None):
     results = {}
     headroom = []
     current = tuple(start)
-    name = f"trim_{f1_hz / 1e9:.1f}g_{band}".replace(".", "g", 1)
+    name = f"trim_{f1_hz / 1e9:.1f}_b{band}".replace(".", "g")
     for step in range(MAX_ROUNDS):
         wanted = [code for code in neighbours(current) if code not in results]
         wanted = wanted[:max(0, MAX_EVALUATIONS - len(results))]
