@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid reach run test unit signoff sim clean
+.PHONY: all deps gmid reach run test unit signoff sim cells fit plots clean
 
 all: gmid reach
 
@@ -38,6 +38,16 @@ signoff: all
 	  $(SIGNOFF) run $$config; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# generated design files: H-path cells, model parameters, datasheet curves
+cells:
+	$(PYTHON) tools/gen_hpf.py
+
+fit: deps
+	$(PYTHON) tools/fit_model.py
+
+plots: deps
+	$(PYTHON) tools/plot_datasheet.py
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
 BENCH  ?= ac

@@ -107,3 +107,62 @@ figure covers it.
      - Start-up is measured from the end of the ramp, with a bias line
        sensitivity target of 0.3 /V near 1.32 V.
      - start.settle_us
+
+2. Cases from a second review
+-----------------------------
+
+A second reading of the plan gave the cases below. Each was checked by the
+shortest simulation that shows it, where the part exists. Cases on the trim
+logic wait for that block, and their rules are held in hr_search.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 12
+     - A current source fed through 100 ohm and 10 pF puts those 100 ohm on
+       its signal node above 160 MHz. H1 then loses its high-pass response
+       (block run at tt: 11 degrees of lead at 1.5 GHz and a 1.09 ratio from
+       0.5 to 1.5 GHz, against 52 degrees and 2.5 with the source connected
+       directly), and N1 and the H2 source are shunted the same way.
+     - fixed
+     - Every H-path current source connects straight to its node, with
+       only its gate filtered and a resistor at its supply end. Their output
+       conductance and noise are in the model.
+     - own row h1_highpass (hpass bench), trim rows, nf_0g8_db
+   * - 13
+     - The search stops below 15 dB where only a diagonal move improves the
+       residual (error 0.06 + j0.18 against steps of 0.131 - j0.131 and
+       0.14).
+     - not built yet
+     - Rule in hr_search.rst: try both directions and the four diagonals
+       before stopping, and fail the testbench under 15 dB.
+     - signoff/pending (hr_search)
+   * - 14
+     - Supply gain read at the mixer node sits behind the bench's 4 pF
+       series capacitor, which attenuates by 38 dB at 1 MHz and would pass
+       a design with +10 dB at OUT.
+     - fixed
+     - vdd_gain_db is read at OUT, the delivered port. The mixer-node figure
+       is printed beside it (mix_gain_db) and reads 1.2 to 1.7 dB lower.
+     - psrr.vdd_gain_db
+   * - 15
+     - A power reading that includes the wanted signal rewards cancelling
+       it, so the search walks away from the null.
+     - not built yet
+     - Rule in hr_search.rst: readings are taken on a 3f1 tone with the
+       wanted signal absent, in the logic and in its testbench.
+     - signoff/pending (hr_search)
+   * - 16
+     - A reading taken before the bias settles after hr_en rises stores a
+       false near-null, and the search stops at its start code near 10 dB.
+     - not built yet
+     - Rule in hr_search.rst: a measurement request after a programmable
+       settling wait, valid only for a measurement begun after it, and
+       delayed readings in the testbench.
+     - signoff/pending (hr_search)

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# model.py   model fit and H-path agreement at one corner
+# ==========================================================================
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from goshrx import modelfit, spice  # noqa: E402
+
+PARAMETER_FILE = "parameters.json"
+
+
+def main():
+    env = spice.environment()
+    vdd = env["vdd"]
+    fit_pairs = modelfit.fit_pairs()
+    check_pairs = modelfit.agreement_pairs()
+    pairs = list(dict.fromkeys(fit_pairs + check_pairs))
+
+    # block and main-path runs
+    text = modelfit.run("model_block", modelfit.block_deck(vdd, pairs), env)
+    values, probes, gains = modelfit.parse_block(text, pairs)
+    text = modelfit.run("model_main", modelfit.main_deck(vdd), env)
+    main_gains, short, noise = modelfit.parse_main(text)
+
+    # fit from device values and single-bit codes
+    main_path = {band: modelfit.main_parameters(main_gains, short, noise, band) for band in (0, 1)}
+    table = modelfit.corner_table(values, probes, main_path, env["temp"])
+    table = modelfit.fit_single_bit(table, gains)
+    (env["dir"] / PARAMETER_FILE).write_text(json.dumps(table, indent=1))
+
+    # agreement at codes the fit never saw
+    corner = modelfit.corner_model(table, env["corner"])
+    points = [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in check_pairs for freq in modelfit.BAND_HZ[band]]
+    rows = modelfit.errors(corner, gains, points)
+    worst = max(rows, key=lambda row: abs(row["err_db"]))
+    fit_rows = modelfit.errors(corner, gains, [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in fit_pairs
+                                               for freq in modelfit.BAND_HZ[band]])
+
+    for row in rows:
+        print(f"point band {row['band']} h1 {row['h1']:2d} h2 {row['h2']:2d} at {row['freq'] / 1e9:.1f} GHz: "
+              f"{row['err_db']:+.2f} dB {row['err_deg']:+.1f} deg")
+    figures = {
+        "hp_err_db": abs(worst["err_db"]),
+        "hp_err_deg": max(abs(row["err_deg"]) for row in rows),
+        "hp_err_h1_code": worst["h1"],
+        "hp_err_h2_code": worst["h2"],
+        "hp_err_f1_ghz": worst["freq"] / 3e9,
+        "hp_fit_err_db": max(abs(row["err_db"]) for row in fit_rows),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, KeyError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        sys.exit(1)

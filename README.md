@@ -23,7 +23,39 @@ a noisy digital baseband.
 
 ## 1 Results
 
-RESULTS_TABLE
+Every row with a figure below was met at every corner on the schematic
+(with estimated wire loads) in the run `signoff run signoff/goshrx.toml` of this release,
+whose report is build/signoff/goshrx/spec/table.md. The verdict of that run
+is SIGNOFF OPEN, because the rows of the trim logic (hr_search and its
+flow) are not built yet and stand in signoff/pending with the other open
+items. The stretch rows (rejection of 20 dB, supply gain of -10 dB) were met
+too. h1_highpass is the project's own row.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain | ≥ 10 dB | 15.0 | 13.4 | 16.0 |
+| rejection_0g5 | ≥ 15 dB | 37.5 | 37.6 | 27.8 |
+| rejection_1g0 | ≥ 15 dB | 47.3 | 47.4 | 44.2 |
+| rejection_1g6 | ≥ 15 dB | 27.5 | 25.5 | 24.1 |
+| s11_off | ≤ -8 dB | -11.6 | -12.2 | -10.9 |
+| s11_on | ≤ -8 dB | -11.9 | -12.7 | -11.0 |
+| noise_figure | ≤ 5 dB | 3.68 | 3.61 | 3.88 |
+| supply_gain | ≤ -3 dB | -13.9 | -11.0 | -16.3 |
+| reference_line | ≤ 5 % | 0.95 | 1.08 | 0.89 |
+| power | ≤ 13 mW | 9.02 |  |  |
+| function_tt_gain | ≥ 10 dB | 16.2 |  |  |
+| function_tt_rejection | ≥ 15 dB | 33.7 |  |  |
+| function_gain | ≥ 10 dB | 16.3 | 16.4 | 16.2 |
+| function_rejection | ≥ 15 dB | 41.0 | 43.2 | 33.0 |
+| stability | ≥ 45 deg | 145.5 | 150.9 | 143.0 |
+| startup | ≤ 20 us | 4.30 | 6.52 | 2.88 |
+| model_agreement | ≤ 1 dB | 0.29 | 0.29 | 0.27 |
+| rejection_0g5_mismatch | ≥ 15 dB | 29.0 (worst of 5 samples) | | |
+| rejection_1g0_mismatch | ≥ 15 dB | 31.4 (worst of 5 samples) | | |
+| rejection_1g6_mismatch | ≥ 15 dB | 25.3 (worst of 5 samples) | | |
+| reference_line_mismatch | ≤ 5 % | 0.97 (worst of 5 samples) | | |
+| h1_highpass | ≥ 30 deg | 51.6 | 47.0 | 52.9 |
+| logic_bench, logic_steps, logic_reset, flow_* | see the limits | not built, pending | | |
 
 ## 2 Set-up and use
 
@@ -36,6 +68,10 @@ IHP SG13G2 kit under PDK_ROOT and signoff of the chip workplace):
 | `make test` | installs the Python packages, builds the gm/ID tables and the reach study, runs the unit tests and `signoff run` on every configuration in signoff/ |
 
 `.ci/run` calls `make test`. One bench at one corner is `make sim BENCH=ac CORNER=tt`.
+Three files are generated and committed with their generators: the H-path
+cells (`make cells`, tools/gen_hpf.py), the model's parameter table
+(`make fit`, tools/fit_model.py, which runs the model bench at each corner)
+and the datasheet curves (`make plots`, tools/plot_datasheet.py).
 
 The project needs the `signoff` command, which judges every row of the
 specification at every corner. Its last line is the verdict, and only
@@ -52,4 +88,4 @@ listed in signoff/pending, which CI prints.
 | tools/ | gm/ID table generator and the model reach study |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, with their cases in tests/cases |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes, trim logic rules and plots |
