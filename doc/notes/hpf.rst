@@ -219,10 +219,9 @@ the transistor-level trimmed code, hr_band low for 0.5 GHz and high for
      - 25.4
      - 24.5
 
-On five mismatch samples at tt (`--samples 5`) the trim bench gave
-29.0 to 51.2 dB at 0.5 GHz, 35.6 to 51.5 dB at 1.0 GHz, 25.3 to 31.0 dB at
-1.6 GHz and a noise figure of 3.57 to 3.68 dB, with H1's margin at least
-0.19 V.
+On five mismatch samples at tt the trim bench of the sign-off run of this
+release (``signoff run signoff/goshrx.toml``) gave 29.0 to 51.2 dB at
+0.5 GHz, 31.4 to 51.5 dB at 1.0 GHz and 25.3 to 31.0 dB at 1.6 GHz.
 
 The bench took 1.4 minutes at tt. The H-path share of the output noise at
 0.8 GHz divides at tt into the H1 source 6.5 %, the N1 sink 5.8 %, H1 with

@@ -57,9 +57,13 @@ the top level with rejection off. It is flat within 2 % from 0.5 to
 2. Operating point
 ------------------
 
-The operating points below are from the top level with the real bias
-block, rejection off and hr_band high. The LNA current follows the bias
-lines, which carry less current at slow_cold and more at fast_hot.
+The operating points below are from development runs of the top level
+with the real bias block, rejection off and hr_band high, made before the
+H path took its final currents. The SUB NMOS row alone is from the ac
+bench of the sign-off run of this release (sub_in_off_ma and
+sub_in_on_ma), because H2's larger final current lowered it. The LNA
+current follows the bias lines, which carry less current at slow_cold and
+more at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +98,9 @@ lines, which carry less current at slow_cold and more at fast_hot.
      - 39.3, 15.6
      - 52.7, 20.9
    * - SUB NMOS current, rejection off and on (mA)
-     - 1.03, 1.11
-     - 0.71, 0.77
-     - 1.48, 1.62
+     - 0.34, 0.45
+     - 0.17, 0.27
+     - 0.60, 0.77
    * - SUB header current (mA)
      - 2.14
      - 1.57
@@ -115,18 +119,19 @@ lines, which carry less current at slow_cold and more at fast_hot.
      - 0.50, 0.42
 
 The LNA header reaches 0.83 mS of gds at slow_cold because it has only
-0.19 V there. Its gds is 0.27 mS at 0.6 V. The supply row is still met with
-5 dB to spare at the stretch limit, because the SUB NMOS shorts OUT below
-60 MHz (section 4).
+0.19 V there. Its gds is 0.27 mS at 0.6 V. The supply row is still met,
+with 1 dB to spare at the stretch limit at slow_cold in the sign-off run,
+because the SUB NMOS shorts OUT below 60 MHz (section 4).
 
 3. Results
 ----------
 
-The figures come from ``signoff sim signoff/goshrx.toml BENCH --corner C``
-for ac, psrr and stab, and from development decks on the top level for the
-LNA alone (X probed, rejection off) and the noise figure into the mixer
-port at 0.8 GHz. The noise figure with rejection on is at codes 16/16 with
-hr_band high.
+The bench figures (ac, psrr, stab) come from the sign-off run of this
+release (``signoff run signoff/goshrx.toml``). The LNA-alone rows and the
+noise figures into the mixer port come from development decks on the top
+level (X probed, rejection off), run before the H path took its final
+currents, so they describe the LNA and SUB with the earlier H path. The
+noise figure with rejection on is at codes 16/16 with hr_band high.
 
 .. list-table::
    :header-rows: 1
@@ -137,29 +142,29 @@ hr_band high.
      - slow_cold
      - fast_hot
    * - ac.gain_db
-     - 18.8
-     - 18.5
-     - 19.1
+     - 15.0
+     - 13.4
+     - 16.0
    * - ac.s11_off_db
      - -11.6
-     - -12.0
+     - -12.2
      - -10.9
    * - ac.s11_on_db
-     - -11.8
-     - -12.1
+     - -11.9
+     - -12.7
      - -11.0
    * - psrr.vdd_gain_db
-     - -18.0
-     - -15.4
-     - -19.6
+     - -13.9
+     - -11.0
+     - -16.3
    * - psrr.mix_gain_db
-     - -19.1
-     - -16.5
-     - -20.8
+     - -15.2
+     - -12.7
+     - -17.5
    * - stab.pm_deg
-     - 145.6
-     - 151.1
-     - 143.1
+     - 145.5
+     - 150.9
+     - 143.0
    * - stab.ugf_ghz
      - 0.00044
      - 0.00055
