@@ -34,8 +34,9 @@ def main():
     columns["freq_hz"] = freqs
     columns["gain_off_db"] = 20 * np.log10(np.abs(gain))
     columns["s11_off_db"] = 20 * np.log10(np.abs(s11))
+    corner = trimsearch.fitted_corner(env)
     for f1, band in WANTED:
-        choice = trimsearch.best_code(f1, band, env=env)
+        choice = trimsearch.ring_code(f1, band, corner, env=env)
         label = f"{f1 / 1e9:.1f}".replace(".", "g")
         _, gain, s11 = sweep(f"curves_{label}", env, choice["h1"], choice["h2"], 1, band)
         columns[f"gain_{label}_db"] = 20 * np.log10(np.abs(gain))

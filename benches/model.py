@@ -14,21 +14,11 @@ PARAMETER_FILE = "parameters.json"
 
 def main():
     env = spice.environment()
-    vdd = env["vdd"]
     fit_pairs = modelfit.fit_pairs()
     check_pairs = modelfit.agreement_pairs()
-    pairs = list(dict.fromkeys(fit_pairs + check_pairs))
-
-    # block and main-path runs
-    text = modelfit.run("model_block", modelfit.block_deck(vdd, pairs), env)
-    values, probes, gains = modelfit.parse_block(text, pairs)
-    text = modelfit.run("model_main", modelfit.main_deck(vdd), env)
-    main_gains, short, noise = modelfit.parse_main(text)
 
     # fit from device values and single-bit codes
-    main_path = {band: modelfit.main_parameters(main_gains, short, noise, band) for band in (0, 1)}
-    table = modelfit.corner_table(values, probes, main_path, env["temp"])
-    table = modelfit.fit_single_bit(table, gains)
+    table, gains = modelfit.fit_corner(env, check_pairs)
     (env["dir"] / PARAMETER_FILE).write_text(json.dumps(table, indent=1))
 
     # agreement at codes the fit never saw

@@ -12,6 +12,7 @@ from goshrx.model import LOSS_LIMIT_DB  # noqa: E402
 from goshrx.fixture import fixture, reference_check  # noqa: E402
 
 POINTS = [("0g5", 0.5e9, 0), ("1g0", 1.0e9, 1), ("1g6", 1.6e9, 1)]
+EXTRA_POINTS = [("0g9", 0.9e9, 0)]
 NOISE_HZ = 0.8e9
 NOISE_BAND = 0
 NOISE_FILE = "trim_noise.txt"
@@ -81,20 +82,33 @@ def noise_figure(h1, h2, env):
 
 def main():
     env = spice.environment()
+    corner = trimsearch.fitted_corner(env)
     figures = {}
     headroom = []
+
+    # row figures: hill climb from the model's pair
     for label, f1, band in POINTS:
-        choice = trimsearch.best_code(f1, band, env=env)
+        choice = trimsearch.best_code(f1, band, env=env, corner=corner)
         headroom.append(choice["headroom_v"])
         # a pair beyond the loss limit gives no rejection figure, so the row fails
         if choice["loss_db"] <= LOSS_LIMIT_DB:
             figures[f"rej_{label}_db"] = choice["rej_db"]
         figures[f"loss_{label}_db"] = choice["loss_db"]
+        figures[f"model_h1_{label}"] = choice["start"][0]
+        figures[f"model_h2_{label}"] = choice["start"][1]
         figures[f"h1_code_{label}"] = choice["h1"]
         figures[f"h2_code_{label}"] = choice["h2"]
         figures[f"evaluations_{label}"] = choice["evaluations"]
 
-    choice = trimsearch.best_code(NOISE_HZ, NOISE_BAND, env=env)
+    # the model's pair and its one-LSB neighbours alone, printed beside the rows
+    for label, f1, band in POINTS + EXTRA_POINTS:
+        ring = trimsearch.ring_code(f1, band, corner, env=env)
+        headroom.append(ring["headroom_v"])
+        if ring["loss_db"] <= LOSS_LIMIT_DB:
+            figures[f"ring_rej_{label}_db"] = ring["rej_db"]
+        figures[f"ring_loss_{label}_db"] = ring["loss_db"]
+
+    choice = trimsearch.best_code(NOISE_HZ, NOISE_BAND, env=env, corner=corner)
     headroom.append(choice["headroom_v"])
     nf_db, shares = noise_figure(choice["h1"], choice["h2"], env)
     figures["nf_0g8_db"] = nf_db

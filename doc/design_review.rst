@@ -166,3 +166,59 @@ logic wait for that block, and their rules are held in hr_search.rst.
        settling wait, valid only for a measurement begun after it, and
        delayed readings in the testbench.
      - signoff/pending (hr_search)
+
+3. Review of the first cut
+--------------------------
+
+The first cut departs from the plan in the H path (no fixed gate-source
+capacitor on H2, N1 as 820 ohm with its own node pole, current sources
+wired straight to their nodes, higher H currents) and in the trim. These
+changes were reviewed against the requirements and the plan by working
+cases at transistor level, with the figures below. The reviewer found the
+changes themselves sound (H1 keeps 47 to 53 degrees of lead, the SUB NMOS
+current spread under mismatch leaves the gain row 4.4 sigma from failing,
+and the LNA loop holds 89 degrees of margin with the port removed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 17
+     - With hr_band low, rejection at f1 = 0.9 GHz is only about 15 dB
+       (fast_hot 15.1 dB and tt mismatch samples 15.2 to 16.9 dB in the
+       sign-off run, and one fast_hot draw 14.8 dB in the review run), between the three sampled wanted
+       frequencies.
+     - still open
+     - Lowering the hr_band threshold to about 0.8 GHz, with the wanted
+       loss at tt rechecked, is proposed and not yet taken.
+     - trim.ring_rej_0g9_db, printed at every corner and sample
+   * - 18
+     - The trim bench printed a hill climb's best pair, up to 12 LSB from
+       the model's pair, while the rows define the best of that pair and
+       its one-LSB neighbours (review run, tt sample 5 at 0.5 GHz: 16.8 dB by
+       the row's definition against 35.0 dB printed).
+     - still open
+     - The model is now fitted in the same run, and the row's own figure
+       is printed beside each row (ring_rej_*). The rows still take the
+       climb, because on one mismatch sample at 1.0 GHz every neighbour of
+       the model's pair loses more than 3 dB of wanted gain.
+     - signoff/pending (trim_search), trim.ring_rej_*
+   * - 19
+     - The model took g_sub with rejection off, but the SUB NMOS current
+       rises with hr_en, so g_sub rises by 0.5 to 1.6 dB and the model's
+       pair lands several LSB from the optimum.
+     - fixed
+     - The fit takes g_sub with rejection on and H2's gate at AC ground.
+       The model's worst reach rose from 13.2 to 16.6 dB.
+     - model.hp_err_db, trim.model_h1_* and model_h2_*
+   * - 20
+     - The LNA notes gave the SUB's operating point and g_sub from before
+       the H path took its final currents.
+     - fixed
+     - Notes brought to the sign-off run and the review's g_sub runs.
+     - notes/lna.rst

@@ -62,7 +62,8 @@ def ripple_source(stop):
 
 def run(name, full=False):
     env = spice.environment()
-    choice = trimsearch.best_code(WANTED_HZ, BAND, env=env)
+    corner = trimsearch.fitted_corner(env)
+    choice = trimsearch.ring_code(WANTED_HZ, BAND, corner, env=env)
     vdd = env["vdd"]
 
     start = RAMP + BIAS_WAIT if full else 0.0

@@ -182,11 +182,17 @@ def parse_block(text, pairs):
 
 
 # ---------------------------------------------------------------------------
-# main path in the top level, rejection off
+# main path in the top level
 # ---------------------------------------------------------------------------
 
 def main_deck(vdd):
-    """Gain into mix, X, noise at 0.8 GHz, then g_sub as the current into a short on OUT."""
+    """Gain into mix, X, noise at 0.8 GHz, then g_sub as the current into a short on OUT.
+
+    g_sub is taken with rejection on and H2's gate held at AC ground, because
+    the SUB's operating point moves with hr_en (the swap sink and H2's sink
+    sit at different drain voltages) and the cancellation happens in that
+    state.
+    """
     control = ["op"]
     control += reference_check().strip().splitlines()
     for band in (0, 1):
@@ -201,17 +207,23 @@ def main_deck(vdd):
         control += [f"noise v(mix) vs lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
                     "let onoise2 = onoise_spectrum ^ 2",
                     f'echo "NOISE {band} $&onoise2"',
-                    "alter cshort = 1"]
+                    "alter cshort = 1",
+                    f"alter vhr_en dc = {vdd:g}",
+                    "alter cgate2 = 1"]
         for freq in MAIN_HZ:
             control += [f"ac lin 1 {freq:g} {freq:g}",
                         "let sre = real(-i(vshort) / v(xdut.x))",
                         "let sim = imag(-i(vshort) / v(xdut.x))",
                         f'echo "GSUB {band} {freq:g} $&sre $&sim"']
+        control += ["alter vhr_en dc = 0", "alter cgate2 = 1e-18"]
     deck = fixture(vdd, 0, 0, enable=0, band=0)
     deck += """
 * AC short on OUT, opened for the gain runs
 Vshort out   short 0
 Cshort short 0     1e-18
+
+* AC ground on H2's gate for the g_sub runs
+Cgate2 xdut.xcore.xhpf2.g2 0 1e-18
 """
     return deck + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
@@ -373,3 +385,25 @@ def fit_single_bit(table, gains, max_evaluations=200):
     if not result.success:
         raise spice.SpiceError(f"single-bit fit did not converge: {result.message}")
     return scaled(result.x)
+
+
+# ---------------------------------------------------------------------------
+# fit of one corner
+# ---------------------------------------------------------------------------
+
+def fit_corner(env, extra_pairs=()):
+    """Fit the model at the run's corner and sample from block runs.
+
+    Returns the parameter table and the block gains, which hold the fit's
+    single-bit pairs and any extra pairs asked for.
+    """
+    vdd = env["vdd"]
+    pairs = list(dict.fromkeys(fit_pairs() + list(extra_pairs)))
+    text = run("model_block", block_deck(vdd, pairs), env)
+    values, probes, gains = parse_block(text, pairs)
+    text = run("model_main", main_deck(vdd), env)
+    main_gains, short, noise = parse_main(text)
+    main_path = {band: main_parameters(main_gains, short, noise, band) for band in (0, 1)}
+    table = corner_table(values, probes, main_path, env["temp"])
+    return fit_single_bit(table, gains), gains
+

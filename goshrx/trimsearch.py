@@ -3,7 +3,7 @@
 # ==========================================================================
 import math
 
-from goshrx import measure, model, spice
+from goshrx import measure, model, modelfit, spice
 from goshrx.fixture import code_bits, fixture, reference_check
 
 MAX_EVALUATIONS = 40
@@ -12,9 +12,10 @@ LOSS_PENALTY_DB = 100.0
 H1_DEVICE = "n.xdut.xcore.xhpf1.xmh1.nsg13_lv_pmos"
 
 
-def model_corner(name):
-    """Model parameters of the corner, tt where the table has none."""
-    return model.load(name if name in model.PARAMETERS else "tt")
+def fitted_corner(env):
+    """Model of the run's corner and mismatch sample, fitted from its own block runs."""
+    table, _ = modelfit.fit_corner(env)
+    return modelfit.corner_model(table, env["corner"])
 
 
 def neighbours(code):
@@ -91,7 +92,35 @@ def score(result):
     return result["rej_db"]
 
 
-def best_code(f1_hz, band, env=None, start=None):
+def simulate(name, f1_hz, band, codes, env):
+    """Rejection and wanted loss of each code pair, from one ngspice run."""
+    text = spice.run(name, sweep_deck(f1_hz, band, codes, env["vdd"]), env=env)
+    off, points, margin = parse_sweep(text)
+    missing = [code for code in codes if code not in points]
+    if missing:
+        raise spice.SpiceError(f"code sweep: no result for {missing}")
+    results = {}
+    for code, (gain_f1, gain_3f1) in points.items():
+        results[code] = dict(h1=code[0], h2=code[1],
+                             rej_db=measure.rejection_db(gain_f1, gain_3f1),
+                             loss_db=measure.db20(off) - measure.db20(gain_f1))
+    return results, margin
+
+
+def ring_code(f1_hz, band, corner, env=None):
+    """Best of the model's pair and its one-LSB neighbours, at transistor level."""
+    env = env or spice.environment()
+    choice = model.best_code(f1_hz, corner, band)
+    start = (choice["h1"], choice["h2"])
+    name = f"ring_{f1_hz / 1e9:.1f}g_{band}".replace(".", "g", 1)
+    results, margin = simulate(name, f1_hz, band, neighbours(start), env)
+    best = max(results, key=lambda code: score(results[code]))
+    chosen = results[best]
+    return dict(h1=chosen["h1"], h2=chosen["h2"], band=band, rej_db=chosen["rej_db"], loss_db=chosen["loss_db"],
+                start=start, evaluations=len(results), headroom_v=margin)
+
+
+def best_code(f1_hz, band, env=None, start=None, corner=None):
     """Best code pair at the corner by a 3 x 3 hill climb from the model's choice.
 
     Every round simulates the unvisited neighbours of the current pair in
@@ -99,9 +128,8 @@ def best_code(f1_hz, band, env=None, start=None):
     the evaluation count runs out.
     """
     env = env or spice.environment()
-    vdd = env["vdd"]
     if start is None:
-        choice = model.best_code(f1_hz, model_corner(env["corner"]), band)
+        choice = model.best_code(f1_hz, corner or fitted_corner(env), band)
         start = (choice["h1"], choice["h2"])
     results = {}
     headroom = []
@@ -111,16 +139,9 @@ def best_code(f1_hz, band, env=None, start=None):
         wanted = [code for code in neighbours(current) if code not in results]
         wanted = wanted[:max(0, MAX_EVALUATIONS - len(results))]
         if wanted:
-            text = spice.run(f"{name}_{step}", sweep_deck(f1_hz, band, wanted, vdd), env=env)
-            off, points, margin = parse_sweep(text)
+            found, margin = simulate(f"{name}_{step}", f1_hz, band, wanted, env)
             headroom.append(margin)
-            missing = [code for code in wanted if code not in points]
-            if missing:
-                raise spice.SpiceError(f"code sweep: no result for {missing}")
-            for code, (gain_f1, gain_3f1) in points.items():
-                results[code] = dict(h1=code[0], h2=code[1],
-                                     rej_db=measure.rejection_db(gain_f1, gain_3f1),
-                                     loss_db=measure.db20(off) - measure.db20(gain_f1))
+            results.update(found)
         known = [code for code in neighbours(current) if code in results]
         best = max(known, key=lambda code: score(results[code]))
         if score(results[best]) <= score(results[current]):

@@ -172,11 +172,10 @@ hr_band high).
 4. Figures
 ----------
 
-The table gives the trim bench at each corner
-(`signoff sim signoff/goshrx.toml trim --corner CORNER`, on the top level
-with the LNA, SUB and bias blocks of the same revision). Rejection is at
-the transistor-level trimmed code, hr_band low for 0.5 GHz and high for
-1.0 and 1.6 GHz.
+The table gives the trim bench of the sign-off run of this release
+(``signoff run signoff/goshrx.toml``), on the top level with the LNA, SUB
+and bias blocks. Rejection is at the hill climb's pair, hr_band low for
+0.5 GHz and high for 1.0 and 1.6 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -187,44 +186,40 @@ the transistor-level trimmed code, hr_band low for 0.5 GHz and high for
      - slow_cold
      - fast_hot
    * - rej_0g5_db
-     - 37.6
-     - 37.6
+     - 37.5
+     - 38.1
      - 27.8
    * - rej_1g0_db
      - 47.3
      - 47.4
-     - 44.2
+     - 34.3
    * - rej_1g6_db
      - 27.5
      - 25.5
      - 24.1
    * - nf_0g8_db
      - 3.68
-     - 3.61
+     - 3.53
      - 3.88
    * - Codes at 0.5, 1.0, 1.6 GHz (H1/H2)
      - 17/31, 1/17, 3/0
-     - 13/23, 0/11, 1/0
-     - 31/31, 4/24, 11/0
+     - 13/22, 0/11, 1/0
+     - 31/31, 5/19, 11/0
    * - Wanted loss at 0.5, 1.0, 1.6 GHz (dB)
      - -0.04, 1.96, 0.98
-     - -0.23, 0.95, 0.77
-     - -0.12, 2.55, 1.81
+     - -0.30, 0.95, 0.77
+     - -0.12, 1.80, 1.81
    * - h1_headroom_v (worst run)
-     - 0.21
-     - 0.35
+     - 0.208
+     - 0.353
      - 0.048
-   * - H-path noise share at 0.8 GHz (%)
-     - 23.2
-     - 25.4
-     - 24.5
 
 On five mismatch samples at tt the trim bench of the sign-off run of this
 release (``signoff run signoff/goshrx.toml``) gave 29.0 to 51.2 dB at
 0.5 GHz, 31.4 to 51.5 dB at 1.0 GHz and 25.3 to 31.0 dB at 1.6 GHz.
 
-The bench took 1.4 minutes at tt. The H-path share of the output noise at
-0.8 GHz divides at tt into the H1 source 6.5 %, the N1 sink 5.8 %, H1 with
+In the same run the share of the output noise at 0.8 GHz divides at tt
+into the H1 source 6.5 %, the N1 sink 5.8 %, H1 with
 its gate bias 5.6 %, the H2 sink 2.6 %, R1 1.4 %, H2 1.0 % and Rz 0.2 %.
 The LNA gives 53 % and the SUB 22 %.
 

@@ -29,30 +29,34 @@ NMOS gate is AC coupled from X by 1 pF and takes its DC from OUT through
 2.6 kohm, so below 60 MHz the NMOS is a diode on OUT. The PMOS gate is fed
 through a divider of 0.29 pF from X and 0.6 pF to the rail, so only about
 a quarter of X reaches it. The header also supplies the DC current of H2
-(or of the swap sink with rejection off), so the NMOS carries 1.2 mA with
-hr_band high and about 1.7 mA with hr_band low.
+(or of the swap sink with rejection off), so with the H path at its final
+currents the NMOS carries only 0.34 mA at tt with hr_band high and
+rejection off (0.17 mA at slow_cold), from the ac bench of the sign-off run
+(sub_in_off_ma).
 
-The table gives g_sub, the current into a short on OUT per volt at X, on
-the top level with rejection off. It is flat within 2 % from 0.5 to
-4.5 GHz, with a phase of -174.5 degrees at 0.5 GHz and -186 degrees at
-4.5 GHz (tt, hr_band high).
+The table gives g_sub, the current into a short on OUT per volt at X, at
+1.5 GHz with H2's gate held at AC ground. The figures come from a g_sub
+deck run in the design review of the first cut, at tt and slow_cold only.
+g_sub rises when hr_en does, because the swap sink and H2's sink sit at
+different drain voltages, so the model is fitted in the rejection-on
+state.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - g_sub at 1.5 GHz (mS)
+   * - g_sub at 1.5 GHz (mS), rejection off and on
      - tt
      - slow_cold
      - fast_hot
    * - hr_band low
-     - 18.7
-     - 16.2
-     - 21.5
+     - 15.8, 16.7
+     - 13.5, 14.4
+     - not run
    * - hr_band high
-     - 15.2
-     - 13.0
-     - 17.9
+     - 9.1, 10.2
+     - 7.0, 8.4
+     - not run
 
 2. Operating point
 ------------------

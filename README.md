@@ -29,24 +29,26 @@ whose report is build/signoff/goshrx/spec/table.md. The verdict of that run
 is SIGNOFF OPEN, because the rows of the trim logic (hr_search and its
 flow) are not built yet and stand in signoff/pending with the other open
 items. The stretch rows (rejection of 20 dB, supply gain of -10 dB) were met
-too. h1_highpass is the project's own row.
+too. h1_highpass is the project's own row. The rejection rows come from
+a transistor-level climb from the model's pair, which differs from the
+rows' own definition and is listed in signoff/pending (trim_search).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | gain | ≥ 10 dB | 15.0 | 13.4 | 16.0 |
-| rejection_0g5 | ≥ 15 dB | 37.5 | 37.6 | 27.8 |
-| rejection_1g0 | ≥ 15 dB | 47.3 | 47.4 | 44.2 |
+| rejection_0g5 | ≥ 15 dB | 37.5 | 38.1 | 27.8 |
+| rejection_1g0 | ≥ 15 dB | 47.3 | 47.4 | 34.3 |
 | rejection_1g6 | ≥ 15 dB | 27.5 | 25.5 | 24.1 |
 | s11_off | ≤ -8 dB | -11.6 | -12.2 | -10.9 |
 | s11_on | ≤ -8 dB | -11.9 | -12.7 | -11.0 |
-| noise_figure | ≤ 5 dB | 3.68 | 3.61 | 3.88 |
+| noise_figure | ≤ 5 dB | 3.68 | 3.53 | 3.88 |
 | supply_gain | ≤ -3 dB | -13.9 | -11.0 | -16.3 |
 | reference_line | ≤ 5 % | 0.95 | 1.08 | 0.89 |
 | power | ≤ 13 mW | 9.02 |  |  |
-| function_tt_gain | ≥ 10 dB | 16.2 |  |  |
-| function_tt_rejection | ≥ 15 dB | 33.7 |  |  |
-| function_gain | ≥ 10 dB | 16.3 | 16.4 | 16.2 |
-| function_rejection | ≥ 15 dB | 41.0 | 43.2 | 33.0 |
+| function_tt_gain | ≥ 10 dB | 15.7 |  |  |
+| function_tt_rejection | ≥ 15 dB | 37.8 |  |  |
+| function_gain | ≥ 10 dB | 15.8 | 17.3 | 17.4 |
+| function_rejection | ≥ 15 dB | 45.4 | 28.9 | 29.0 |
 | stability | ≥ 45 deg | 145.5 | 150.9 | 143.0 |
 | startup | ≤ 20 us | 4.30 | 6.52 | 2.88 |
 | model_agreement | ≤ 1 dB | 0.29 | 0.29 | 0.27 |
