@@ -52,6 +52,15 @@ The failures below were met while the blocks were put together.
        notes/hpf.rst list each step and its failure). The next run met
        every transistor row at every corner.
 
+   * - Taking the rejection rows from the model's pair and its one-LSB
+       neighbours alone left no figure on tt mismatch sample 4 at 1.0 GHz.
+     - Every neighbour of the model's pair (0/26) lost 3.1 dB or more of
+       wanted gain at transistor level, where the model had it inside 3 dB.
+       A 0.5 dB guard on the model's loss limit did not move its pair.
+     - The guard was dropped. The rows keep the hill climb and the
+       neighbour figures are printed beside them (case 18 of the design
+       review, signoff/pending).
+
 3. Open design points
 ---------------------
 
