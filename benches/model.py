@@ -23,11 +23,9 @@ def main():
 
     # agreement at codes the fit never saw
     corner = modelfit.corner_model(table, env["corner"])
-    points = [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in check_pairs for freq in modelfit.BAND_HZ[band]]
-    rows = modelfit.errors(corner, gains, points)
+    rows = modelfit.errors(corner, gains, modelfit.points(check_pairs))
     worst = max(rows, key=lambda row: abs(row["err_db"]))
-    fit_rows = modelfit.errors(corner, gains, [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in fit_pairs
-                                               for freq in modelfit.BAND_HZ[band]])
+    fit_rows = modelfit.errors(corner, gains, modelfit.points(fit_pairs))
 
     for row in rows:
         print(f"point band {row['band']} h1 {row['h1']:2d} h2 {row['h2']:2d} at {row['freq'] / 1e9:.1f} GHz: "

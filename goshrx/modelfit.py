@@ -82,6 +82,11 @@ def fit_pairs():
     return list(dict.fromkeys(pairs))
 
 
+def points(pairs):
+    """Every (band, h1, h2, frequency) at which the H path is compared for these pairs."""
+    return [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in pairs for freq in BAND_HZ[band]]
+
+
 def code_alters(vdd, h1, h2):
     lines = []
     for bit in range(BITS):
@@ -173,7 +178,7 @@ def parse_block(text, pairs):
                 raise spice.SpiceError(f"block run: {label} in band {band} lacks {', '.join(missing)}")
     if set(probes) != {"unit", "r1"}:
         raise spice.SpiceError("block run: capacitor or resistor probe missing")
-    expected = {(band, h1, h2, freq) for band in (0, 1) for h1, h2 in pairs for freq in BAND_HZ[band]}
+    expected = set(points(pairs))
     if not expected <= set(gains):
         raise spice.SpiceError(f"block run: {len(expected - set(gains))} AC points missing")
     if not all(np.isfinite(value) and value != 0 for value in gains.values()):
@@ -346,10 +351,10 @@ def corner_model(table, name="fit"):
 # comparison
 # ---------------------------------------------------------------------------
 
-def errors(corner, gains, points):
+def errors(corner, gains, where):
     """dB and degree error of the model's H path against the transistors at each point."""
     rows = []
-    for band, h1, h2, freq in points:
+    for band, h1, h2, freq in where:
         simulated = gains[(band, h1, h2, freq)]
         modelled = complex(model.h_path(freq, h1, h2, corner, band))
         ratio = modelled / simulated
@@ -366,7 +371,7 @@ def fit_single_bit(table, gains, max_evaluations=200):
     therefore fitted as a scale on its device value, on single-bit pairs
     alone.
     """
-    points = [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in fit_pairs() for freq in BAND_HZ[band]]
+    fit_points = points(fit_pairs())
     start = (table["c1"]["c_off"], table["c2"]["c_off"])
 
     def scaled(scale):
@@ -378,7 +383,7 @@ def fit_single_bit(table, gains, max_evaluations=200):
     def residual(scale):
         corner = corner_model(scaled(scale))
         logs = [np.log(complex(model.h_path(freq, h1, h2, corner, band)) / gains[(band, h1, h2, freq)])
-                for band, h1, h2, freq in points]
+                for band, h1, h2, freq in fit_points]
         return np.concatenate([np.real(logs), np.imag(logs)])
 
     result = least_squares(residual, [1.0, 1.0], bounds=(0.2, 3.0), max_nfev=max_evaluations)
