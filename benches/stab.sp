@@ -1,6 +1,6 @@
-goshrx LNA feedback loop phase margin, Tian probe at X
+goshrx feedback loop phase margins, Tian probes at X and OUT
 * ==========================================================================
-* stab.sp   loop gain of the LNA feedback by Tian's method
+* stab.sp   LNA and SUB loop gains by Tian's method
 * ==========================================================================
 .include cells/goshrx_top.spice
 .include cells/mixer_load.spice
@@ -18,12 +18,15 @@ Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
 Xdut  rfin out vdd 0 hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
-+     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 x fb goshrx_loop
++     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 x fb fbs goshrx_loop
 Xload out  mix 0 mixer_load
 
-* Tian probe, series source toward the feedback resistor, shunt source at X
+* Tian probes, series source toward the feedback resistor, shunt source at
+* the stage's drain node
 Vprobe fb  x   dc 0 ac 0
 Iprobe 0   x   dc 0 ac 0
+Vprobs fbs out dc 0 ac 0
+Iprobs 0   out dc 0 ac 0
 
 * control levels, set per case in the control block
 Ven   en   0 0
@@ -44,15 +47,26 @@ R2b3  h2   h2_b3   1k
 R2b4  h2   h2_b4   1k
 
 .control
-save vdd x fb vprobe#branch xdut.ibn_lna xdut.ibp_lna
+save vdd x fb out fbs vprobe#branch vprobs#branch xdut.ibn_lna xdut.ibp_lna
 
-* results are kept as shell variables, because every analysis opens a new plot
+* Three loops are judged: the LNA loop with the 50 ohm port, the same loop
+* with the port removed (rfin left with the pad alone), and the SUB's
+* self-biasing loop from OUT through its gate resistor. Results are kept as
+* shell variables, because every analysis opens a new plot.
 set high = "$&vdd_level"
 set running = 1
-set pm_deg = 1e9
-set ugf_ghz = none
-set crossed = 0
-set small_gain = 1
+set pm_lna_port_deg = 1e9
+set pm_lna_open_deg = 1e9
+set pm_sub_deg = 1e9
+set ugf_lna_port_ghz = none
+set ugf_lna_open_ghz = none
+set ugf_sub_ghz = none
+set crossed_lna_port = 0
+set crossed_lna_open = 0
+set crossed_sub = 0
+set small_lna_port = 1
+set small_lna_open = 1
+set small_sub = 1
 
 * rejection off in both bands, then on at the corner codes in both bands
 foreach en_level 0 $high
@@ -68,75 +82,168 @@ foreach en_level 0 $high
           alter vband dc = $band_level
           alter vh1 dc = $h1_level
           alter vh2 dc = $h2_level
-          op
-          if v(xdut.ibn_lna) < 0.25 | v(vdd) - v(xdut.ibp_lna) < 0.25
-            set running = 0
-          end
 
-          * voltage injection
-          alter vprobe acmag = 1
-          alter iprobe acmag = 0
-          ac dec 40 1e3 100e9
-          let tv = -v(x) / v(fb)
-          set voltage_plot = $curplot
-
-          * current injection
-          alter vprobe acmag = 0
-          alter iprobe acmag = 1
-          ac dec 40 1e3 100e9
-          let i_fb = -i(vprobe)
-          let i_x = 1 - i_fb
-          let ti = i_x / i_fb
-          let tv = {$voltage_plot}.tv
-          let loop = (tv * ti - 1) / (tv + ti + 2)
-          let mag_db = 20 * log10(abs(loop))
-          let phase = cph(loop) * 180 / pi
-
-          * every unity crossing counts, the worst sets the margin
-          if mag_db[0] >= 0
-            set small_gain = 0
-          end
-          let k = 1
-          while k < length(mag_db)
-            if (mag_db[k - 1] >= 0 & mag_db[k] < 0) | (mag_db[k - 1] < 0 & mag_db[k] >= 0)
-              let share = mag_db[k - 1] / (mag_db[k - 1] - mag_db[k])
-              let cross_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-              let cross_freq = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ^ share
-              let margin = 180 + cross_phase
-              set crossed = 1
-              if margin < $pm_deg
-                set pm_deg = "$&margin"
-                let ugf = real(cross_freq) / 1e9
-                set ugf_ghz = "$&ugf"
-              end
+          foreach loop_kind 1 2 3
+            if $loop_kind = 2
+              alter rs = 1e12
+            else
+              alter rs = 50
             end
-            if mag_db[k] >= 0
+            op
+            if v(xdut.ibn_lna) < 0.25 | v(vdd) - v(xdut.ibp_lna) < 0.25
+              set running = 0
+            end
+
+            * voltage injection
+            if $loop_kind = 3
+              alter vprobs acmag = 1
+            else
+              alter vprobe acmag = 1
+            end
+            ac dec 40 1e3 100e9
+            if $loop_kind = 3
+              let tv = -v(out) / v(fbs)
+            else
+              let tv = -v(x) / v(fb)
+            end
+            set voltage_plot = $curplot
+            alter vprobe acmag = 0
+            alter vprobs acmag = 0
+
+            * current injection
+            if $loop_kind = 3
+              alter iprobs acmag = 1
+            else
+              alter iprobe acmag = 1
+            end
+            ac dec 40 1e3 100e9
+            if $loop_kind = 3
+              let i_fb = -i(vprobs)
+            else
+              let i_fb = -i(vprobe)
+            end
+            alter iprobe acmag = 0
+            alter iprobs acmag = 0
+            let i_node = 1 - i_fb
+            let ti = i_node / i_fb
+            let tv = {$voltage_plot}.tv
+            let loop = (tv * ti - 1) / (tv + ti + 2)
+            let mag_db = 20 * log10(abs(loop))
+            let phase = cph(loop) * 180 / pi
+
+            * every unity crossing counts, the worst sets the loop's margin
+            set worst = 1e9
+            set worst_ugf = none
+            set crossed = 0
+            set small_gain = 1
+            if mag_db[0] >= 0
               set small_gain = 0
             end
-            let k = k + 1
+            let k = 1
+            while k < length(mag_db)
+              if (mag_db[k - 1] >= 0 & mag_db[k] < 0) | (mag_db[k - 1] < 0 & mag_db[k] >= 0)
+                let share = mag_db[k - 1] / (mag_db[k - 1] - mag_db[k])
+                let cross_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+                let cross_freq = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ^ share
+                let margin = 180 + cross_phase
+                set crossed = 1
+                if margin < $worst
+                  set worst = "$&margin"
+                  let ugf = real(cross_freq) / 1e9
+                  set worst_ugf = "$&ugf"
+                end
+              end
+              if mag_db[k] >= 0
+                set small_gain = 0
+              end
+              let k = k + 1
+            end
+
+            if $loop_kind = 1
+              if $crossed = 1
+                set crossed_lna_port = 1
+                if $worst < $pm_lna_port_deg
+                  set pm_lna_port_deg = $worst
+                  set ugf_lna_port_ghz = $worst_ugf
+                end
+              end
+              if $small_gain = 0
+                set small_lna_port = 0
+              end
+            end
+            if $loop_kind = 2
+              if $crossed = 1
+                set crossed_lna_open = 1
+                if $worst < $pm_lna_open_deg
+                  set pm_lna_open_deg = $worst
+                  set ugf_lna_open_ghz = $worst_ugf
+                end
+              end
+              if $small_gain = 0
+                set small_lna_open = 0
+              end
+            end
+            if $loop_kind = 3
+              if $crossed = 1
+                set crossed_sub = 1
+                if $worst < $pm_sub_deg
+                  set pm_sub_deg = $worst
+                  set ugf_sub_ghz = $worst_ugf
+                end
+              end
+              if $small_gain = 0
+                set small_sub = 0
+              end
+            end
+            destroy all
           end
-          destroy all
         end
       end
     end
   end
 end
+alter rs = 50
 
 if $running = 0
   echo "reference not running"
   quit 1
 end
 
-* Without a unity crossing the margin is undefined. The loop is then judged
+* Without a unity crossing the margin is undefined. Such a loop is judged
 * stable only if its gain stays below unity over the whole sweep (positive
-* gain margin at every phase), and the margin is printed as 180 degrees.
-if $crossed = 1
-  echo "pm_deg = $pm_deg"
-  echo "ugf_ghz = $ugf_ghz"
-else
-  if $small_gain = 1
-    echo "pm_deg = 180"
+* gain margin at every phase), and its margin is printed as 180 degrees. A
+* loop that neither crosses nor stays below unity prints nothing, so the
+* row fails.
+if $crossed_lna_port = 0 & $small_lna_port = 1
+  set pm_lna_port_deg = 180
+end
+if $crossed_lna_open = 0 & $small_lna_open = 1
+  set pm_lna_open_deg = 180
+end
+if $crossed_sub = 0 & $small_sub = 1
+  set pm_sub_deg = 180
+end
+set defined = 1
+if $pm_lna_port_deg > 999 | $pm_lna_open_deg > 999 | $pm_sub_deg > 999
+  set defined = 0
+end
+if $defined = 1
+  set pm_deg = $pm_lna_port_deg
+  if $pm_lna_open_deg < $pm_deg
+    set pm_deg = $pm_lna_open_deg
   end
+  if $pm_sub_deg < $pm_deg
+    set pm_deg = $pm_sub_deg
+  end
+  echo "pm_lna_port_deg = $pm_lna_port_deg"
+  echo "pm_lna_open_deg = $pm_lna_open_deg"
+  echo "pm_sub_deg = $pm_sub_deg"
+  echo "pm_deg = $pm_deg"
+  echo "ugf_lna_port_ghz = $ugf_lna_port_ghz"
+  echo "ugf_lna_open_ghz = $ugf_lna_open_ghz"
+  echo "ugf_sub_ghz = $ugf_sub_ghz"
+else
+  echo "a loop neither crosses unity nor stays below it"
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * ==========================================================================
 * goshrx_sub.spice   split-gate subtracting stage driving the mixer
 * ==========================================================================
-.subckt goshrx_sub x out vdd vss ibp_sub ibn_sub
+.subckt goshrx_sub x out fbs vdd vss ibp_sub ibn_sub
 
 * header, mirror of ibp_sub
 * The header carries the NMOS current and the H2 or swap sink current drawn
@@ -29,7 +29,9 @@ XCD   gp    rail  cap_cmim w=20u l=20u                            $ 0.6 pF
 * NMOS gate bias from OUT
 * Below 60 MHz the NMOS is a diode on OUT, so supply ripple arriving from X
 * or the rail sees 1/gm there. The corner costs 0.5 dB of gain at 0.4 GHz.
-XRNG  out   gn    vss  rppd w=1u l=10u                            $ 2.6 kohm, 60 MHz with XCN
+* The resistor's OUT end is its own port (fbs) so that the stability bench
+* can break this loop there.
+XRNG  fbs   gn    vss  rppd w=1u l=10u                            $ 2.6 kohm, 60 MHz with XCN
 XCN   x     gn    cap_cmim w=26u l=26u                            $ 1 pF, ten times Cgg of XMN
 
 * inverter

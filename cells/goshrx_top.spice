@@ -3,10 +3,11 @@
 * ==========================================================================
 * Included by the benches, never listed as a cell, so that every leaf block
 * keeps its own netlist under sign-off.  goshrx_loop leaves the LNA feedback
-* end (fb) apart from X so that the stability bench can break the loop there.
+* end (fb) apart from X, and the SUB's gate bias end (fbs) apart from OUT, so
+* that the stability bench can break either loop there.
 
 .subckt goshrx_loop rfin out vdd vss hr_en hr_band
-+ h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 x fb
++ h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 x fb fbs
 
 * reference and bias distribution
 Xbias  vdd vss hr_en hr_band ibp_lna ibn_lna ibp_sub ibn_sub
@@ -14,7 +15,7 @@ Xbias  vdd vss hr_en hr_band ibp_lna ibn_lna ibp_sub ibn_sub
 
 * main path
 Xlna   rfin x fb vdd vss ibp_lna ibn_lna goshrx_lna
-Xsub   x out vdd vss ibp_sub ibn_sub goshrx_sub
+Xsub   x out fbs vdd vss ibp_sub ibn_sub goshrx_sub
 
 * high-pass path
 Xhpf1  x n1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd vss ibp_h1 ibn_h1g ibn_n1 goshrx_hpf1
@@ -41,5 +42,5 @@ XCW_B10  ibn_swap vss cparasitic c=40f
 .subckt goshrx_top rfin out vdd vss hr_en hr_band
 + h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 h2_b0 h2_b1 h2_b2 h2_b3 h2_b4
 Xcore rfin out vdd vss hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
-+     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 x x goshrx_loop
++     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 x x out goshrx_loop
 .ends goshrx_top

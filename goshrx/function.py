@@ -30,15 +30,14 @@ def tone_source(start, stop):
     """Both tones as one PWL from the port's EMF, sampled every STEP.
 
     The PWL corners also hold the transient's step at STEP while the tones
-    are on, which the sine sources alone would not.
+    are on, which the sine sources alone would not.  Its time stamps count
+    from zero and the source is delayed by td, because stamps written from
+    21 us on would resolve only 10 ps against the 5 ps sample.
     """
-    times = np.arange(start, stop + STEP / 2, STEP)
-    phase = times - start
-    values = TONE_EMF * (np.sin(2 * np.pi * WANTED_HZ * phase) + np.sin(2 * np.pi * BLOCKER_HZ * phase))
-    points = [(0.0, 0.0)] if start > 0 else []
-    points += list(zip(times, values))
-    body = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-    return f"Vs src 0 dc 0 PWL({body})"
+    times = np.arange(0.0, stop - start + STEP / 2, STEP)
+    values = TONE_EMF * (np.sin(2 * np.pi * WANTED_HZ * times) + np.sin(2 * np.pi * BLOCKER_HZ * times))
+    body = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
+    return f"Vs src 0 dc 0 PWL({body}) td={start:.6e}"
 
 
 def supply_ramp(vdd):
