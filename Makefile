@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid reach run test unit signoff sim cells fit plots clean
+.PHONY: all deps gmid reach layout layout-plot run test unit signoff sim cells fit plots clean
 
-all: gmid reach
+all: gmid reach layout
 
 # Python packages the project imports
 deps:
@@ -21,6 +21,13 @@ gmid: deps
 # model reach study
 reach: deps
 	$(PYTHON) tools/reach.py
+
+# drawn core: build/gds/goshrx_lna.gds and goshrx_hpf1.gds, and their plots in doc/
+layout: deps
+	$(PYTHON) layout/goshrx_core.py
+
+layout-plot: deps
+	$(PYTHON) layout/goshrx_core.py --png doc
 
 # main job: the function bench at the typical corner
 run: deps
