@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid reach layout layout-plot run test unit signoff sim cells fit plots clean
+.PHONY: all deps gmid reach layout layout-plot run test unit signoff sim fit plots clean
 
 all: gmid reach layout
 
@@ -46,10 +46,7 @@ signoff: all
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-# generated design files: H-path cells, model parameters, datasheet curves
-cells:
-	$(PYTHON) tools/gen_hpf.py
-
+# generated design files: model parameters, datasheet curves
 fit: deps
 	$(PYTHON) tools/fit_model.py
 

@@ -14,18 +14,18 @@ PARAMETER_FILE = "parameters.json"
 
 def main():
     env = spice.environment()
-    fit_pairs = modelfit.fit_pairs()
+    fit_pairs = {band: modelfit.fit_pairs(band) for band in (0, 1)}
     check_pairs = modelfit.agreement_pairs()
 
-    # fit from device values and single-bit codes
-    table, gains = modelfit.fit_corner(env, check_pairs)
-    (env["dir"] / PARAMETER_FILE).write_text(json.dumps(table, indent=1))
+    # fit from device values and the H path in place at the fit codes
+    table, h_data = modelfit.fit_corner(env, check_pairs, noise=True)
+    (env["dir"] / PARAMETER_FILE).write_text(json.dumps(table, indent=1, default=float))
 
-    # agreement at codes the fit never saw
+    # agreement with the H path in place at codes the fit never saw
     corner = modelfit.corner_model(table, env["corner"])
-    rows = modelfit.errors(corner, gains, modelfit.points(check_pairs))
+    rows = modelfit.errors(corner, h_data, modelfit.points(check_pairs))
     worst = max(rows, key=lambda row: abs(row["err_db"]))
-    fit_rows = modelfit.errors(corner, gains, modelfit.points(fit_pairs))
+    fit_rows = modelfit.errors(corner, h_data, modelfit.points(fit_pairs))
 
     for row in rows:
         print(f"point band {row['band']} h1 {row['h1']:2d} h2 {row['h2']:2d} at {row['freq'] / 1e9:.1f} GHz: "

@@ -8,11 +8,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from goshrx import measure, spice, trimsearch  # noqa: E402
-from goshrx.model import LOSS_LIMIT_DB  # noqa: E402
 from goshrx.fixture import fixture, reference_check  # noqa: E402
 
 POINTS = [("0g5", 0.5e9, 0), ("1g0", 1.0e9, 1), ("1g6", 1.6e9, 1)]
-EXTRA_POINTS = [("0g9", 0.9e9, 0)]
 NOISE_HZ = 0.8e9
 NOISE_BAND = 0
 NOISE_FILE = "trim_noise.txt"
@@ -86,35 +84,35 @@ def main():
     figures = {}
     headroom = []
 
-    # row figures: hill climb from the model's pair
-    for label, f1, band in POINTS:
-        choice = trimsearch.best_code(f1, band, env=env, corner=corner)
-        headroom.append(choice["headroom_v"])
-        # a pair beyond the loss limit gives no rejection figure, so the row fails
-        if choice["loss_db"] <= LOSS_LIMIT_DB:
-            figures[f"rej_{label}_db"] = choice["rej_db"]
-        figures[f"loss_{label}_db"] = choice["loss_db"]
-        figures[f"model_h1_{label}"] = choice["start"][0]
-        figures[f"model_h2_{label}"] = choice["start"][1]
-        figures[f"h1_code_{label}"] = choice["h1"]
-        figures[f"h2_code_{label}"] = choice["h2"]
-        figures[f"evaluations_{label}"] = choice["evaluations"]
-
-    # the model's pair and its one-LSB neighbours alone, printed beside the rows
-    for label, f1, band in POINTS + EXTRA_POINTS:
-        ring = trimsearch.ring_code(f1, band, corner, env=env)
+    # rows: the model's pair and its one-LSB neighbours, one run per band
+    rings = trimsearch.ring_codes([(f1, band) for _, f1, band in POINTS] + [(NOISE_HZ, NOISE_BAND)], corner, env=env)
+    for (label, f1, band), ring in zip(POINTS, rings):
         headroom.append(ring["headroom_v"])
-        if ring["loss_db"] <= LOSS_LIMIT_DB:
-            figures[f"ring_rej_{label}_db"] = ring["rej_db"]
-        figures[f"ring_loss_{label}_db"] = ring["loss_db"]
+        figures[f"rej_{label}_db"] = ring["rej_db"]
+        figures[f"loss_{label}_db"] = ring["loss_db"]
+        figures[f"model_h1_{label}"] = ring["start"][0]
+        figures[f"model_h2_{label}"] = ring["start"][1]
+        figures[f"model_rej_{label}_db"] = ring["model_rej_db"]
+        figures[f"h1_code_{label}"] = ring["h1"]
+        figures[f"h2_code_{label}"] = ring["h2"]
+        figures[f"code_margin_{label}_lsb"] = trimsearch.code_margin(ring["h1"], ring["h2"])
 
-    choice = trimsearch.best_code(NOISE_HZ, NOISE_BAND, env=env, corner=corner)
-    headroom.append(choice["headroom_v"])
-    nf_db, shares = noise_figure(choice["h1"], choice["h2"], env)
+        # hill climb from the same pair, printed only, and the model's distance from its end
+        climb = trimsearch.best_code(f1, band, env=env, start=ring["start"], corner=corner, known=ring["results"])
+        headroom.append(climb["headroom_v"])
+        figures[f"climb_rej_{label}_db"] = climb["rej_db"]
+        figures[f"climb_h1_{label}"] = climb["h1"]
+        figures[f"climb_h2_{label}"] = climb["h2"]
+        figures[f"climb_evaluations_{label}"] = climb["evaluations"]
+        figures[f"model_miss_lsb_{label}"] = max(abs(climb["h1"] - ring["start"][0]), abs(climb["h2"] - ring["start"][1]))
+
+    # noise at the ring's pair for 0.8 GHz
+    ring = rings[-1]
+    nf_db, shares = noise_figure(ring["h1"], ring["h2"], env)
     figures["nf_0g8_db"] = nf_db
-    figures["h1_code_0g8"] = choice["h1"]
-    figures["h2_code_0g8"] = choice["h2"]
-    figures["loss_0g8_db"] = choice["loss_db"]
+    figures["h1_code_0g8"] = ring["h1"]
+    figures["h2_code_0g8"] = ring["h2"]
+    figures["loss_0g8_db"] = ring["loss_db"]
     figures["h1_headroom_v"] = min(headroom)
     for label, share in shares.items():
         figures[f"noise_{label}_pct"] = share

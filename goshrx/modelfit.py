@@ -1,52 +1,143 @@
 # ==========================================================================
-# modelfit.py   model parameters from block simulations
+# modelfit.py   model parameters from block and in-place runs
 # ==========================================================================
 import copy
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from goshrx import model, spice
-from goshrx.fixture import fixture, reference_check
-from tools import gen_hpf
+from goshrx.fixture import CODE_RESISTANCE, fixture, reference_check
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_FILES = {"goshrx_hpf1": ROOT / "cells" / "goshrx_hpf1.spice",
+              "goshrx_hpf2": ROOT / "cells" / "goshrx_hpf2.spice"}
+TOP_FILE = ROOT / "cells" / "goshrx_top.spice"
+BLOCK_SUFFIX = "_block"
 
 BITS = model.BITS
 MIDDLE = 16
-LINE_AMPS = 20e-6
 SWAP_OFF_AMPS = 1e-9
-OUT_VOLTS = 0.6
-X_VOLTS = 0.6
-BAND_HZ = {0: [1.5e9], 1: [3.0e9, 4.8e9]}
-MAIN_HZ = [0.4e9, 0.5e9, 0.8e9, 1.0e9, 1.5e9, 1.6e9, 2.0e9, 2.4e9, 3.0e9, 4.0e9, 4.8e9, 5.0e9]
 NOISE_HZ = 0.8e9
-FIT_CODES = [1 << bit for bit in range(BITS)]
+PROBE_HZ = 1e8
 
-# drawn sizes, from the generator of the two blocks
-CMIM_F_PER_UM2 = gen_hpf.CMIM_F_PER_UM2
-SIZES = gen_hpf.SIZES
-FILTER_UM = 40.0
-R_BIAS_OHM = 30e3
-WIRE_N1 = 12e-15
+# sweeps: the main path on a 0.1 GHz grid, the H path in place on a 0.3 GHz grid
+MAIN_SWEEP = (57, 0.4e9, 6.0e9)
+H_SWEEP = (20, 0.3e9, 6.0e9)
+FIT_HZ = {0: (0.3e9, 3.0e9), 1: (0.9e9, 6.0e9)}
+BAND_HZ = {0: [1.5e9], 1: [3.0e9, 4.8e9]}
+FIT_CODES = [0, 1, 2, 4, 8, 12, 16, 31]
+FIT_CODES_HIGH = [0, 1, 4, 16, 31]
+NULL_PAIRS = {0: [(24, 24), (20, 4)], 1: [(0, 8), (2, 8), (2, 20), (2, 28)]}
+MAX_EVALUATIONS = 60
+
+# bias lines of the H path, in the order of the cell ports
+LINES = ["ibp_h1", "ibn_h1g", "ibn_n1", "ibn_h2", "ibn_h2g"]
+DEVICE_VALUES = ["gm", "gds", "gmb", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "cdb", "csb", "vdss"]
+
+# passives measured by a probe copy of their instance line: (key, cell, instance)
+PASSIVES = [
+    ("cc1",     "goshrx_hpf1", "xcc1"),
+    ("rbias1",  "goshrx_hpf1", "xrg1"),
+    ("filter1", "goshrx_hpf1", "xcf1"),
+    ("rs1",     "goshrx_hpf1", "xro1"),
+    ("r1",      "goshrx_hpf1", "xr1"),
+    ("rz",      "goshrx_hpf1", "xrz"),
+    ("cz",      "goshrx_hpf1", "xcz"),
+    ("rsn1",    "goshrx_hpf1", "xro2"),
+    ("filter2", "goshrx_hpf1", "xcf2"),
+    ("cc2",     "goshrx_hpf2", "xcc2"),
+    ("rbias2",  "goshrx_hpf2", "xrg2"),
+    ("rsn2",    "goshrx_hpf2", "xro1"),
+    ("filter3", "goshrx_hpf2", "xcf1"),
+]
 GATE_WIRE = 5e-15
 
-DEVICES = {
-    "h1":   "n.xhpf1.xmh1.nsg13_lv_pmos",
-    "src1": "n.xhpf1.xmo1.nsg13_lv_pmos",
-    "snk1": "n.xhpf1.xmo2.nsg13_lv_nmos",
-    "h2":   "n.xhpf2.xmh2.nsg13_lv_nmos",
-    "snk2": "n.xhpf2.xmo1.nsg13_lv_nmos",
-    "on1":  "n.xhpf1.xs1_4_0.nsg13_lv_nmos",
-    "off1": "n.xhpf1.xs1_0_0.nsg13_lv_nmos",
-    "on2":  "n.xhpf2.xs2_4_0.nsg13_lv_nmos",
-    "off2": "n.xhpf2.xs2_0_0.nsg13_lv_nmos",
-}
-DEVICE_VALUES = ["gm", "gds", "gmb", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "cdb", "csb"]
-LINE_SOURCES = ["ibp1", "ibg1", "ibn1", "ibh2", "ibg2"]
-
-
 STALE = re.compile(r"(?i)fail|abort|iteration limit")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+# ---------------------------------------------------------------------------
+# cell netlist reader
+# ---------------------------------------------------------------------------
+
+def number(text):
+    """A SPICE number with its scale suffix (61.1u, 12f, 4.7k)."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise spice.SpiceError(f"cell reader: not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def read_cell(path, name):
+    """Ports and instances of one subcircuit, instances as name -> (nodes, model, parameter text, parameters)."""
+    text = Path(path).read_text()
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, instances, inside = None, {}, False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == name:
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif head == ".ends" and inside:
+            break
+        elif inside and head.startswith("x"):
+            split = next((i for i, word in enumerate(words) if "=" in word), len(words))
+            nodes, device = [word.lower() for word in words[1:split - 1]], words[split - 1].lower()
+            parameters = dict(word.lower().split("=", 1) for word in words[split:])
+            instances[head] = (nodes, device, " ".join(words[split:]), parameters)
+    if ports is None:
+        raise spice.SpiceError(f"cell reader: no subcircuit {name} in {path}")
+    return ports, instances
+
+
+def arrays(instances, top, bit_prefix):
+    """Units of a switched array: bit -> list of (capacitor, switch) instance names, found by connection."""
+    found = {bit: [] for bit in range(BITS)}
+    for name, (nodes, device, _, _) in instances.items():
+        if device != "cap_cmim" or top not in nodes:
+            continue
+        bottom = nodes[1] if nodes[0] == top else nodes[0]
+        for switch, (snodes, sdevice, _, _) in instances.items():
+            if sdevice == "sg13_lv_nmos" and snodes[0] == bottom and snodes[1].startswith(bit_prefix):
+                found[int(snodes[1][len(bit_prefix):])].append((name, switch))
+    for bit, units in found.items():
+        if len(units) != 2 ** bit:
+            raise spice.SpiceError(f"cell reader: bit {bit} of the array at {top} has {len(units)} units")
+    return found
+
+
+def cells():
+    """Both H cells, read once per call."""
+    read = {name: read_cell(path, name) for name, path in CELL_FILES.items()}
+    return read
+
+
+def wire_n1():
+    """Wire load on N1 from the top level."""
+    _, loop = read_cell(TOP_FILE, "goshrx_loop")
+    for nodes, device, _, parameters in loop.values():
+        if device == "cparasitic" and "n1" in nodes:
+            return number(parameters["c"])
+    raise spice.SpiceError("cell reader: no wire load on n1 in goshrx_top")
+
+
+def block_text(name):
+    """The schematic of one cell under another subcircuit name, so that an extracted netlist cannot replace it."""
+    text = CELL_FILES[name].read_text()
+    text = re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\g<1>{name}{BLOCK_SUFFIX}", text)
+    return re.sub(rf"(?im)^(\.ends\s+){name}\b", rf"\g<1>{name}{BLOCK_SUFFIX}", text)
 
 
 # ---------------------------------------------------------------------------
@@ -56,8 +147,8 @@ STALE = re.compile(r"(?i)fail|abort|iteration limit")
 def run(name, deck, env):
     """spice.run, and a failed analysis also fails the run.
 
-    A failed AC point leaves the vectors of the one before, which the echo
-    lines would print again as its result.
+    A failed AC point leaves the vectors of the one before, which the
+    output lines would print again as its result.
     """
     text = spice.run(name, deck, env=env)
     log = (env["dir"] / f"{name}.log").read_text()
@@ -67,161 +158,83 @@ def run(name, deck, env):
     return text
 
 
-# ---------------------------------------------------------------------------
-# block deck: H1, N1 and H2 with bench bias lines
-# ---------------------------------------------------------------------------
-
 def agreement_pairs():
     """Codes 0, 7, 15, 23 and 31 of each array with the other at its middle code."""
     codes = [0, 7, 15, 23, 31]
     return [(code, MIDDLE) for code in codes] + [(MIDDLE, code) for code in codes]
 
 
-def fit_pairs():
-    pairs = [(code, MIDDLE) for code in FIT_CODES] + [(MIDDLE, code) for code in FIT_CODES]
+def fit_pairs(band=0):
+    """Pairs of the in-place fit.  The arrays' steps are common to both bands,
+    so the high band, which only adds its own transconductances, has fewer.
+    A few pairs away from the middle lie where the nulls of each band fall,
+    where one array's step moves the H path least."""
+    codes = FIT_CODES if band == 0 else FIT_CODES_HIGH
+    pairs = [(code, MIDDLE) for code in codes] + [(MIDDLE, code) for code in codes] + NULL_PAIRS[band]
     return list(dict.fromkeys(pairs))
 
 
 def points(pairs):
-    """Every (band, h1, h2, frequency) at which the H path is compared for these pairs."""
-    return [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in pairs for freq in BAND_HZ[band]]
+    """Every (band, h1, h2, frequency) at which the H path is compared for these pairs
+    (one list for both bands, or one per band)."""
+    if not isinstance(pairs, dict):
+        pairs = {0: pairs, 1: pairs}
+    return [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in pairs[band] for freq in BAND_HZ[band]]
 
 
-def code_alters(vdd, h1, h2):
-    lines = []
-    for bit in range(BITS):
-        lines.append(f"alter vc1_{bit} dc = {vdd * ((h1 >> bit) & 1):g}")
-        lines.append(f"alter vc2_{bit} dc = {vdd * ((h2 >> bit) & 1):g}")
-    return lines
+def sweep_line(sweep):
+    count, start, stop = sweep
+    return f"ac lin {count} {start:g} {stop:g}"
 
 
-def block_deck(vdd, pairs):
-    """Operating point and AC of the H path in both bands, every pair at every band frequency."""
-    codes = []
-    for bit in range(BITS):
-        codes.append(f"Vc1_{bit} h1_b{bit} 0 {vdd * ((MIDDLE >> bit) & 1):g}")
-        codes.append(f"Vc2_{bit} h2_b{bit} 0 {vdd * ((MIDDLE >> bit) & 1):g}")
-    netlist = f"""
-* supply, drive and OUT held at AC ground
-Vdd   vdd   0   {vdd:g}
-Vx    x     0   dc {X_VOLTS:g} ac 1
-Vo    out   0   {OUT_VOLTS:g}
+def sweep_freqs(sweep):
+    count, start, stop = sweep
+    return np.linspace(start, stop, count)
 
-* bias lines
-Ibp1  ibp_h1   0        {LINE_AMPS:g}
-Ibg1  vdd      ibn_h1g  {LINE_AMPS:g}
-Ibn1  vdd      ibn_n1   {LINE_AMPS:g}
-Ibh2  vdd      ibn_h2   {LINE_AMPS:g}
-Ibg2  vdd      ibn_h2g  {LINE_AMPS:g}
-Ibsw  vdd      ibn_swap {SWAP_OFF_AMPS:g}
 
-* The H1 source line starts from zero with every device on it off, which
-* gives a singular matrix on each operating point without this guess.
-.nodeset v(ibp_h1)={vdd / 2:g} v(xhpf1.pg1)={vdd / 2:g}
+# ---------------------------------------------------------------------------
+# in place: main path, bias levels and the H path in the top level
+# ---------------------------------------------------------------------------
 
-* codes
-{chr(10).join(codes)}
+def inplace_deck(vdd, pairs, noise=False):
+    """Top level with rejection on: the DC levels, g_sub and the H path at
+    each pair of each band with OUT shorted for AC, then the gain and X with
+    rejection off (and the noise, when asked for).
 
-Xhpf1 x  n1  h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd 0 ibp_h1 ibn_h1g ibn_n1 goshrx_hpf1
-Xhpf2 n1 out h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 vdd 0 ibn_h2 ibn_h2g ibn_swap goshrx_hpf2
-XCW   n1 0 cparasitic c={WIRE_N1:g}
-
-* probes of the capacitor and resistor corners
-Vcu   cu 0 dc 0 ac 1
-XCU   cu 0 cap_cmim w={SIZES["c1u_um"]}u l={SIZES["c1u_um"]}u
-Vrp   rp 0 dc 0 ac 1
-XRP   rp 0 0 rppd {gen_hpf.rppd(SIZES["r1"])}
-"""
+    g_sub is the current into the short with H2's gate at AC ground, and the
+    H path is g_sub less that current with H2 running.  Both are taken with
+    rejection on, because the SUB's operating point moves with hr_en (the
+    swap sink and H2's sink sit at different drain voltages).
+    """
+    levels = {line: f"xdut.xcore.{line}" for line in LINES + ["n1"]}
+    levels.update(out="out", x="xdut.x", s1="xdut.xcore.xhpf1.s1")
     control = []
     for band in (0, 1):
-        for name in LINE_SOURCES:
-            control.append(f"alter {name} dc = {LINE_AMPS * (band + 1):g}")
-        control += code_alters(vdd, MIDDLE, MIDDLE)
-        control.append("op")
-        for label, device in DEVICES.items():
-            for value in DEVICE_VALUES:
-                control += [f"let opv = @{device}[{value}]", f'echo "OP {band} {label} {value} $&opv"']
+        control += [f"alter vhr_band dc = {vdd * band:g}", f"alter vhr_en dc = {vdd:g}",
+                    "alter cshort = 1", code_lines(vdd, MIDDLE, MIDDLE), "op"]
         if band == 0:
-            control += ["ac lin 1 1e9 1e9",
-                        "let cunit = -imag(i(vcu)) / (2 * pi * 1e9)",
-                        "let rprobe = -1 / real(i(vrp))",
-                        'echo "PROBE unit $&cunit"',
-                        'echo "PROBE r1 $&rprobe"']
-        for h1, h2 in pairs:
-            control += code_alters(vdd, h1, h2)
-            for freq in BAND_HZ[band]:
-                control += [f"ac lin 1 {freq:g} {freq:g}",
-                            "let hre = real(i(vo) / v(x))",
-                            "let him = imag(i(vo) / v(x))",
-                            f'echo "AC {band} {h1} {h2} {freq:g} $&hre $&him"']
-    return netlist + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+            control += reference_check().strip().splitlines()
 
+        # rejection on: levels, g_sub, H path
+        for name, node in levels.items():
+            control += [f"let level = v({node})", f'echo "LEVEL {band} {name} $&level"']
+        control += ["alter cgate2 = 1", sweep_line(MAIN_SWEEP),
+                    "let gsub = -i(vshort) / v(xdut.x)", f"wrdata gsub_{band}.txt gsub",
+                    "alter cgate2 = 1e-18"]
+        for index, (h1, h2) in enumerate(pairs[band]):
+            control.append(code_lines(vdd, h1, h2))
+            control += [sweep_line(H_SWEEP), "let short = -i(vshort) / v(xdut.x)",
+                        f"wrdata pair_{band}_{index}.txt short"]
 
-def parse_block(text, pairs):
-    values = {0: {}, 1: {}}
-    probes, gains = {}, {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "OP" and len(words) == 5:
-            values[int(words[1])].setdefault(words[2], {})[words[3]] = float(words[4])
-        elif words[0] == "PROBE" and len(words) == 3:
-            probes[words[1]] = float(words[2])
-        elif words[0] == "AC" and len(words) == 7:
-            key = (int(words[1]), int(words[2]), int(words[3]), float(words[4]))
-            gains[key] = complex(float(words[5]), float(words[6]))
-    for band in (0, 1):
-        for label in DEVICES:
-            missing = [value for value in DEVICE_VALUES if value not in values[band].get(label, {})]
-            if missing:
-                raise spice.SpiceError(f"block run: {label} in band {band} lacks {', '.join(missing)}")
-    if set(probes) != {"unit", "r1"}:
-        raise spice.SpiceError("block run: capacitor or resistor probe missing")
-    expected = set(points(pairs))
-    if not expected <= set(gains):
-        raise spice.SpiceError(f"block run: {len(expected - set(gains))} AC points missing")
-    if not all(np.isfinite(value) and value != 0 for value in gains.values()):
-        raise spice.SpiceError("block run: zero or non-finite H-path gain")
-    return values, probes, gains
-
-
-# ---------------------------------------------------------------------------
-# main path in the top level
-# ---------------------------------------------------------------------------
-
-def main_deck(vdd):
-    """Gain into mix, X, noise at 0.8 GHz, then g_sub as the current into a short on OUT.
-
-    g_sub is taken with rejection on and H2's gate held at AC ground, because
-    the SUB's operating point moves with hr_en (the swap sink and H2's sink
-    sit at different drain voltages) and the cancellation happens in that
-    state.
-    """
-    control = ["op"]
-    control += reference_check().strip().splitlines()
-    for band in (0, 1):
-        control += [f"alter vhr_band dc = {vdd * band:g}", "alter cshort = 1e-18"]
-        for freq in MAIN_HZ:
-            control += [f"ac lin 1 {freq:g} {freq:g}",
-                        "let gre = real(v(mix))",
-                        "let gim = imag(v(mix))",
-                        "let xre = real(v(xdut.x))",
-                        "let xim = imag(v(xdut.x))",
-                        f'echo "GAIN {band} {freq:g} $&gre $&gim $&xre $&xim"']
-        control += [f"noise v(mix) vs lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
-                    "let onoise2 = onoise_spectrum ^ 2",
-                    f'echo "NOISE {band} $&onoise2"',
-                    "alter cshort = 1",
-                    f"alter vhr_en dc = {vdd:g}",
-                    "alter cgate2 = 1"]
-        for freq in MAIN_HZ:
-            control += [f"ac lin 1 {freq:g} {freq:g}",
-                        "let sre = real(-i(vshort) / v(xdut.x))",
-                        "let sim = imag(-i(vshort) / v(xdut.x))",
-                        f'echo "GSUB {band} {freq:g} $&sre $&sim"']
-        control += ["alter vhr_en dc = 0", "alter cgate2 = 1e-18"]
-    deck = fixture(vdd, 0, 0, enable=0, band=0)
+        # rejection off
+        control += ["alter vhr_en dc = 0", "alter cshort = 1e-18", code_lines(vdd, MIDDLE, MIDDLE),
+                    sweep_line(MAIN_SWEEP), "let mixv = v(mix)", "let xv = v(xdut.x)",
+                    f"wrdata main_{band}.txt mixv xv"]
+        if noise:
+            control += [f"noise v(mix) vs lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
+                        "let onoise2 = onoise_spectrum ^ 2",
+                        f'echo "NOISE {band} $&onoise2"']
+    deck = fixture(vdd, MIDDLE, MIDDLE, enable=1, band=0)
     deck += """
 * AC short on OUT, opened for the gain runs
 Vshort out   short 0
@@ -229,38 +242,170 @@ Cshort short 0     1e-18
 
 * AC ground on H2's gate for the g_sub runs
 Cgate2 xdut.xcore.xhpf2.g2 0 1e-18
+
+* Every code needs its own operating point, and the first Newton attempt
+* ends in gmin stepping anyway.
+.options noopiter
 """
     return deck + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def parse_main(text):
-    gains, short, noise = {0: {}, 1: {}}, {0: {}, 1: {}}, {}
+def code_lines(vdd, h1, h2):
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"alter vh1_b{bit} dc = {vdd * ((h1 >> bit) & 1):g}")
+        lines.append(f"alter vh2_b{bit} dc = {vdd * ((h2 >> bit) & 1):g}")
+    return "\n".join(lines)
+
+
+def parse_inplace(text, folder, pairs, noise_run=False):
+    levels, noise = {0: {}, 1: {}}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "LEVEL":
+            levels[int(words[1])][words[2]] = float(words[3])
+        elif len(words) == 3 and words[0] == "NOISE":
+            noise[int(words[1])] = float(words[2])
+    wanted = set(LINES + ["out", "x", "n1", "s1"])
+    main, short, h_path = {}, {}, {}
+    for band in (0, 1):
+        if set(levels[band]) != wanted or (noise_run and band not in noise):
+            raise spice.SpiceError(f"in-place run: levels or noise missing in band {band}")
+        freqs, values = spice.read_wrdata(folder / f"main_{band}.txt", 2)
+        main[band] = (freqs, values[:, 0], values[:, 1])
+        freqs, values = spice.read_wrdata(folder / f"gsub_{band}.txt", 1)
+        short[band] = values[:, 0]
+        for index, pair in enumerate(pairs[band]):
+            hfreqs, values = spice.read_wrdata(folder / f"pair_{band}_{index}.txt", 1)
+            # total short current per v_x is -(g_sub - H)
+            h_path[(band,) + pair] = np.interp(hfreqs, freqs, short[band].real) \
+                + 1j * np.interp(hfreqs, freqs, short[band].imag) - values[:, 0]
+    if not np.allclose(hfreqs, sweep_freqs(H_SWEEP), rtol=1e-6):
+        raise spice.SpiceError("in-place run: H-path sweep is not on its grid")
+    return levels, noise, main, short, (hfreqs, h_path)
+
+
+def main_parameters(main, short, noise, band):
+    freqs, mix, x = main[band]
+    # the port EMF is 1 V, so the available voltage is 0.5 V
+    gain_db = [20 * math.log10(abs(value) / 0.5) for value in mix]
+    index = int(np.argmin(abs(freqs - NOISE_HZ)))
+    source = 4 * model.BOLTZMANN * model.T0 * 50.0 * abs(mix[index]) ** 2
+    nf_off_db = 10 * math.log10(1 + noise[band] / source) if band in noise else math.nan
+    return dict(freqs=[float(freq) for freq in freqs], gain_db=gain_db,
+                g_sub=[[value.real, value.imag] for value in short[band]],
+                nf_off_db=nf_off_db, a_emf=abs(x[index]))
+
+
+# ---------------------------------------------------------------------------
+# block: device values of the schematic at the in-place bias
+# ---------------------------------------------------------------------------
+
+def devices(read):
+    """Device paths in the block deck, from the cells' instance names and connections."""
+    _, hpf1 = read["goshrx_hpf1"]
+    _, hpf2 = read["goshrx_hpf2"]
+    array1 = arrays(hpf1, "s1", "h1_b")
+    array2 = arrays(hpf2, "s2", "h2_b")
+
+    def find(instances, kind, drain, gate=None):
+        for name, (nodes, device, _, _) in instances.items():
+            if device == kind and nodes[0] == drain and (gate is None or nodes[1] == gate):
+                return name, device
+        raise spice.SpiceError(f"cell reader: no {kind} with its drain on {drain}")
+
+    table = {
+        "h1": ("xhpf1",) + find(hpf1, "sg13_lv_pmos", "n1", "g1"),
+        "src1": ("xhpf1",) + find(hpf1, "sg13_lv_pmos", "s1"),
+        "snk1": ("xhpf1",) + find(hpf1, "sg13_lv_nmos", "n1"),
+        "h2": ("xhpf2",) + find(hpf2, "sg13_lv_nmos", "out", "g2"),
+        "snk2": ("xhpf2",) + find(hpf2, "sg13_lv_nmos", "s2"),
+        "on1": ("xhpf1", array1[BITS - 1][0][1], "sg13_lv_nmos"),
+        "off1": ("xhpf1", array1[0][0][1], "sg13_lv_nmos"),
+        "on2": ("xhpf2", array2[BITS - 1][0][1], "sg13_lv_nmos"),
+        "off2": ("xhpf2", array2[0][0][1], "sg13_lv_nmos"),
+    }
+    return {label: f"n.{block}.{name}.n{device}" for label, (block, name, device) in table.items()}, array1, array2
+
+
+def block_deck(vdd, levels, read):
+    """Operating point of both H cells at the in-place levels, and the probes of their passives."""
+    paths, array1, array2 = devices(read)
+    sources = [f"Vline_{line} {line} 0 {levels[0][line]:.6g}" for line in LINES]
+    codes = []
+    for bit in range(BITS):
+        codes.append(f"Vc1_{bit} h1_b{bit} 0 {vdd * ((MIDDLE >> bit) & 1):g}")
+        codes.append(f"Vc2_{bit} h2_b{bit} 0 {vdd * ((MIDDLE >> bit) & 1):g}")
+    probes = []
+    for key, cell, instance in PASSIVES:
+        nodes, device, parameters, _ = read[cell][1][instance]
+        ends = f"p_{key} 0 0" if len(nodes) == 3 else f"p_{key} 0"
+        probes += [f"Vp_{key} p_{key} 0 dc 0 ac 1", f"XP_{key} {ends} {device} {parameters}"]
+    unit1 = read["goshrx_hpf1"][1][array1[0][0][0]]
+    unit2 = read["goshrx_hpf2"][1][array2[0][0][0]]
+    probes += ["Vp_unit1 p_unit1 0 dc 0 ac 1", f"XP_unit1 p_unit1 0 cap_cmim {unit1[2]}",
+               "Vp_unit2 p_unit2 0 dc 0 ac 1", f"XP_unit2 p_unit2 0 cap_cmim {unit2[2]}"]
+    fixed2 = [name for name, (nodes, device, _, _) in read["goshrx_hpf2"][1].items()
+              if device == "cap_cmim" and sorted(nodes) == ["s2", "vss"]]
+    for index, name in enumerate(fixed2):
+        probes += [f"Vp_fix2_{index} p_fix2_{index} 0 dc 0 ac 1",
+                   f"XP_fix2_{index} p_fix2_{index} 0 cap_cmim {read['goshrx_hpf2'][1][name][2]}"]
+
+    netlist = "\n".join([
+        block_text("goshrx_hpf1"), block_text("goshrx_hpf2"),
+        "* supply, X and OUT at their in-place levels",
+        f"Vdd vdd 0 {vdd:g}", f"Vx x 0 {levels[0]['x']:.6g}", f"Vo out 0 {levels[0]['out']:.6g}",
+        "* bias lines at their in-place levels", *sources,
+        f"Ibsw vdd ibn_swap {SWAP_OFF_AMPS:g}",
+        "* codes", *codes,
+        f"Xhpf1 x n1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd 0 {' '.join(LINES[:3])} goshrx_hpf1{BLOCK_SUFFIX}",
+        f"Xhpf2 n1 out h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 vdd 0 {' '.join(LINES[3:])} ibn_swap goshrx_hpf2{BLOCK_SUFFIX}",
+        f"XCW n1 0 cparasitic c={wire_n1():g}",
+        "* probes of the passives", *probes,
+    ])
+    control = []
+    for band in (0, 1):
+        for line in LINES:
+            control.append(f"alter vline_{line} dc = {levels[band][line]:.6g}")
+        control += [f"alter vx dc = {levels[band]['x']:.6g}", f"alter vo dc = {levels[band]['out']:.6g}", "op"]
+        for label, path in paths.items():
+            for value in DEVICE_VALUES:
+                control += [f"let opv = @{path}[{value}]", f'echo "OP {band} {label} {value} $&opv"']
+    control.append(f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}")
+    names = [key for key, _, _ in PASSIVES] + ["unit1", "unit2"] + [f"fix2_{i}" for i in range(len(fixed2))]
+    for key in names:
+        control += [f"let yre = real(i(vp_{key}))", f"let yim = imag(i(vp_{key}))",
+                    f'echo "PROBE {key} $&yre $&yim"']
+    return netlist + "\n.control\n" + "\n".join(control) + "\n.endc\n", paths, len(fixed2)
+
+
+def parse_block(text, labels, fixed_count):
+    values = {0: {}, 1: {}}
+    probes = {}
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
-        if words[0] == "GAIN" and len(words) == 7:
-            numbers = [float(word) for word in words[3:]]
-            gains[int(words[1])][float(words[2])] = (complex(numbers[0], numbers[1]), complex(numbers[2], numbers[3]))
-        elif words[0] == "GSUB" and len(words) == 5:
-            short[int(words[1])][float(words[2])] = complex(float(words[3]), float(words[4]))
-        elif words[0] == "NOISE" and len(words) == 3:
-            noise[int(words[1])] = float(words[2])
+        if words[0] == "OP" and len(words) == 5:
+            values[int(words[1])].setdefault(words[2], {})[words[3]] = float(words[4])
+        elif words[0] == "PROBE" and len(words) == 4:
+            admittance = -complex(float(words[2]), float(words[3]))
+            key = words[1]
+            if key.startswith("r"):
+                probes[key] = 1 / admittance.real
+            else:
+                probes[key] = admittance.imag / (2 * math.pi * PROBE_HZ)
     for band in (0, 1):
-        if len(gains[band]) != len(MAIN_HZ) or len(short[band]) != len(MAIN_HZ) or band not in noise:
-            raise spice.SpiceError(f"main-path run: outputs missing in band {band}")
-    return gains, short, noise
-
-
-def main_parameters(gains, short, noise, band):
-    freqs = sorted(gains[band])
-    # the port EMF is 1 V, so the available voltage is 0.5 V
-    gain_db = [20 * math.log10(abs(gains[band][freq][0]) / 0.5) for freq in freqs]
-    mix, x = gains[band][NOISE_HZ]
-    source = 4 * model.BOLTZMANN * model.T0 * 50.0 * abs(mix) ** 2
-    return dict(freqs=freqs, gain_db=gain_db,
-                g_sub=[[short[band][freq].real, short[band][freq].imag] for freq in freqs],
-                nf_off_db=10 * math.log10(1 + noise[band] / source), a_emf=abs(x))
+        for label in labels:
+            missing = [value for value in DEVICE_VALUES if value not in values[band].get(label, {})]
+            if missing:
+                raise spice.SpiceError(f"block run: {label} in band {band} lacks {', '.join(missing)}")
+    expected = {key for key, _, _ in PASSIVES} | {"unit1", "unit2"} | {f"fix2_{i}" for i in range(fixed_count)}
+    if set(probes) != expected:
+        raise spice.SpiceError(f"block run: probes missing: {', '.join(sorted(expected - set(probes)))}")
+    if not all(np.isfinite(value) and value > 0 for value in probes.values()):
+        raise spice.SpiceError("block run: a passive probe read zero, negative or non-finite")
+    return values, probes
 
 
 # ---------------------------------------------------------------------------
@@ -286,76 +431,153 @@ def current_source(device, r_ohm, c_filter, temp, body=True):
 
 
 def switch_off_cap(device):
-    """Open switch from its drain to ground: overlap to the gate, junction and drain to body."""
-    return device["cgd"] + device["cgdol"] + device["cjd"] + device["cdb"]
+    """Open switch from its drain to ground, gate aside: junction and drain to body."""
+    return device["cjd"] + device["cdb"]
 
 
-def band_parameters(devices, cap_scale, res_scale, temp):
-    h1, src1, snk1, h2, snk2 = (devices[name] for name in ("h1", "src1", "snk1", "h2", "snk2"))
-    c_filter = CMIM_F_PER_UM2 * FILTER_UM ** 2 * cap_scale
-    g_source1, c_source1, noise_source1 = current_source(src1, SIZES["rs1"] * res_scale, c_filter, temp, body=False)
-    g_sink1, c_sink1, noise_sink1 = current_source(snk1, SIZES["rsn1"] * res_scale, c_filter, temp)
-    g_sink2, c_sink2, noise_sink2 = current_source(snk2, SIZES["rsn2"] * res_scale, c_filter, temp)
+def band_parameters(devices_, probes, wire, temp):
+    h1, src1, snk1, h2, snk2 = (devices_[name] for name in ("h1", "src1", "snk1", "h2", "snk2"))
+    g_source1, c_source1, noise_source1 = current_source(src1, probes["rs1"], probes["filter1"], temp, body=False)
+    g_sink1, c_sink1, noise_sink1 = current_source(snk1, probes["rsn1"], probes["filter2"], temp)
+    g_sink2, c_sink2, noise_sink2 = current_source(snk2, probes["rsn2"], probes["filter3"], temp)
     stage1 = dict(gm=h1["gm"], gds=h1["gds"], cgs=h1["cgs"] + h1["cgsol"], cgd=h1["cgd"] + h1["cgdol"],
-                  c_drain_source=h1["cjd"] + h1["cdb"],
-                  c_coupling=CMIM_F_PER_UM2 * SIZES["cc1_um"] ** 2 * cap_scale,
-                  c_gate=GATE_WIRE, r_bias=R_BIAS_OHM * res_scale,
+                  c_drain_source=h1["cjd"] + h1["cdb"], c_coupling=probes["cc1"],
+                  c_gate=GATE_WIRE, r_bias=probes["rbias1"],
                   g_source=g_source1, c_source=c_source1, noise_source=noise_source1)
     # H2's drain is at AC ground, so its body effect acts exactly as more gds
     stage2 = dict(gm=h2["gm"], gds=h2["gds"] + h2["gmb"], cgs=h2["cgs"] + h2["cgsol"], cgd=h2["cgd"] + h2["cgdol"],
-                  c_drain_source=0.0,
-                  c_coupling=CMIM_F_PER_UM2 * SIZES["cc2_um"] ** 2 * cap_scale,
-                  c_gate=GATE_WIRE, r_bias=R_BIAS_OHM * res_scale,
+                  c_drain_source=0.0, c_coupling=probes["cc2"],
+                  c_gate=GATE_WIRE, r_bias=probes["rbias2"],
                   g_source=g_sink2, c_source=c_sink2 + h2["cjs"] + h2["csb"], noise_source=noise_sink2)
-    network = dict(r1=SIZES["r1"] * res_scale, rz=SIZES["rz"] * res_scale,
-                   cz=CMIM_F_PER_UM2 * SIZES["cz_um"] ** 2 * cap_scale,
-                   c_node=c_sink1 + WIRE_N1 * cap_scale, g_sink=g_sink1, noise_sink=noise_sink1)
+    network = dict(r1=probes["r1"], rz=probes["rz"], cz=probes["cz"],
+                   c_node=c_sink1 + wire, g_sink=g_sink1, noise_sink=noise_sink1)
     return dict(h1=stage1, h2=stage2, n1=network)
 
 
 def array_parameters(on, off, unit, fixed):
-    return dict(unit=unit, r_on=1 / on["gds"], c_off=switch_off_cap(off), fixed=fixed)
+    return dict(unit=unit, r_on=1 / on["gds"], c_off=switch_off_cap(off), fixed=fixed, bits=[1.0] * BITS,
+                c_gate_drain=off["cgd"] + off["cgdol"], c_gate_source=off["cgs"] + off["cgsol"],
+                r_gate=number(CODE_RESISTANCE))
 
 
-def corner_table(values, probes, main, temp):
+def corner_table(values, probes, main, temp, wire, fixed_count):
     """Parameter table of one corner, in the layout of model.PARAMETERS."""
-    cap_scale = probes["unit"] / (CMIM_F_PER_UM2 * SIZES["c1u_um"] ** 2)
-    res_scale = probes["r1"] / SIZES["r1"]
-    unit2 = CMIM_F_PER_UM2 * SIZES["c2u_um"] ** 2 * cap_scale
+    fixed2 = sum(probes[f"fix2_{index}"] for index in range(fixed_count))
     table = {"temp": temp,
-             "c1": array_parameters(values[0]["on1"], values[0]["off1"], probes["unit"], 0.0),
-             "c2": array_parameters(values[0]["on2"], values[0]["off2"], unit2,
-                                    CMIM_F_PER_UM2 * SIZES["c2fix_um"] ** 2 * cap_scale),
+             "c1": array_parameters(values[0]["on1"], values[0]["off1"], probes["unit1"], 0.0),
+             "c2": array_parameters(values[0]["on2"], values[0]["off2"], probes["unit2"], fixed2),
+             "h1_vdsat": {band: abs(values[band]["h1"]["vdss"]) for band in (0, 1)},
              "bands": {}}
     for band in (0, 1):
-        table["bands"][band] = band_parameters(values[band], cap_scale, res_scale, temp)
+        table["bands"][band] = band_parameters(values[band], probes, wire, temp)
         table["bands"][band]["main"] = main[band]
     return table
 
 
 def corner_model(table, name="fit"):
     """model.Corner from a parameter table, as model.load builds it."""
-    bands = {}
-    for band, entry in table["bands"].items():
-        main = dict(entry["main"])
-        main["freqs"] = tuple(main["freqs"])
-        main["gain_db"] = tuple(main["gain_db"])
-        main["g_sub"] = tuple(complex(re, im) for re, im in main["g_sub"])
-        bands[int(band)] = model.Band(h1=model.Stage(**entry["h1"]), h2=model.Stage(**entry["h2"]),
-                                      n1=model.Network(**entry["n1"]), main=model.MainPath(**main))
-    return model.Corner(name=name, temp=table["temp"], c1=model.Array(**table["c1"]),
-                        c2=model.Array(**table["c2"]), bands=bands)
+    return model.from_table(table, name)
 
 
 # ---------------------------------------------------------------------------
-# comparison
+# fit of the free parameters to the H path in place
 # ---------------------------------------------------------------------------
+# Free parameters: gm of H1 and H2 in each band, the capacitance of each
+# bit of both arrays, fixed capacitance at S1, S2, N1 and both gates, and
+# conductance at N1 and S1.  The fixed capacitances absorb the open switches, whose
+# gates the code drivers hold only through their output resistance, and the
+# wiring of a drawn block.
 
-def errors(corner, gains, where):
-    """dB and degree error of the model's H path against the transistors at each point."""
+FREE = (["gm1_0", "gm1_1", "gm2_0", "gm2_1"] + [f"bit1_{bit}" for bit in range(BITS)]
+        + [f"bit2_{bit}" for bit in range(BITS)] + ["c_s1", "c_s2", "c_n1", "c_g1", "c_g2", "g_n1", "g_s1"])
+CAP_UNIT = 1e-13
+CONDUCTANCE_UNIT = 1e-4
+REGULARISE = 0.01
+
+
+def apply(table, free):
+    """Copy of a parameter table with the free parameters applied."""
+    values = dict(zip(FREE, free))
+    trial = copy.deepcopy(table)
+    trial["c1"]["bits"] = [math.exp(values[f"bit1_{bit}"]) for bit in range(BITS)]
+    trial["c2"]["bits"] = [math.exp(values[f"bit2_{bit}"]) for bit in range(BITS)]
+    trial["c1"]["fixed"] += values["c_s1"] * CAP_UNIT
+    trial["c2"]["fixed"] += values["c_s2"] * CAP_UNIT
+    for band in (0, 1):
+        entry = trial["bands"][band]
+        entry["h1"]["gm"] *= math.exp(values[f"gm1_{band}"])
+        entry["h2"]["gm"] *= math.exp(values[f"gm2_{band}"])
+        entry["h1"]["c_gate"] += values["c_g1"] * CAP_UNIT
+        entry["h2"]["c_gate"] += values["c_g2"] * CAP_UNIT
+        entry["n1"]["c_node"] += values["c_n1"] * CAP_UNIT
+        entry["n1"]["g_sink"] += values["g_n1"] * CONDUCTANCE_UNIT
+        entry["h1"]["g_source"] += values["g_s1"] * CONDUCTANCE_UNIT
+    return trial
+
+
+def bounds(table):
+    """Bounds that keep every capacitance and conductance positive."""
+    entry = table["bands"][0]
+    lower = [-0.5] * 4 + [-0.4] * (2 * BITS)
+    lower += [-0.9 * entry["h1"]["c_source"] / CAP_UNIT, -0.9 * (table["c2"]["fixed"] + entry["h2"]["c_source"]) / CAP_UNIT,
+              -0.9 * entry["n1"]["c_node"] / CAP_UNIT, 0.0, 0.0, -0.9 * entry["n1"]["g_sink"] / CONDUCTANCE_UNIT,
+              -0.9 * entry["h1"]["g_source"] / CONDUCTANCE_UNIT]
+    upper = [0.5] * 4 + [0.4] * (2 * BITS) + [5.0] * 5 + [20.0, 50.0]
+    return lower, upper
+
+
+def fit_points(freqs, band):
+    low, high = FIT_HZ[band]
+    return [index for index, freq in enumerate(freqs) if low - 1 <= freq <= high + 1]
+
+
+def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
+    """Least squares on the complex log of the H path at the fit pairs, both bands.
+
+    Each point is weighted by the H path over g_sub there, capped at 1, so
+    that the points near the null count most and those far below it, where
+    the H path hardly moves the gain, count little.
+    """
+    freqs, measured = h_data
+    codes = {band: np.array(pairs[band]) for band in (0, 1)}
+    selected, targets, weights = {}, {}, {}
+    for band in (0, 1):
+        selected[band] = fit_points(freqs, band)
+        targets[band] = np.array([[measured[(band,) + tuple(pair)][index] for pair in pairs[band]]
+                                  for index in selected[band]])
+        reference = corner_model(table)
+        scale = np.array([abs(complex(model.g_sub(freqs[index], reference, band))) for index in selected[band]])
+        weights[band] = np.minimum(1.0, np.abs(targets[band]) / scale[:, None])
+
+    def residual(free):
+        corner = corner_model(apply(table, free))
+        parts = []
+        for band in (0, 1):
+            for row, index in enumerate(selected[band]):
+                modelled = model.h_path(freqs[index], codes[band][:, 0], codes[band][:, 1], corner, band)
+                logs = np.log(modelled / targets[band][row]) * weights[band][row]
+                parts += [logs.real, logs.imag]
+        parts.append(REGULARISE * np.asarray(free))
+        return np.concatenate(parts)
+
+    lower, upper = bounds(table)
+    # trf needs a start strictly inside its bounds
+    start = np.clip(np.zeros(len(FREE)), np.array(lower) + 0.01, np.array(upper) - 0.01)
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=max_evaluations, x_scale="jac")
+    if not np.all(np.isfinite(result.x)):
+        raise spice.SpiceError(f"in-place fit failed: {result.message}")
+    return apply(table, result.x), dict(zip(FREE, result.x))
+
+
+def errors(corner, h_data, where):
+    """dB and degree error of the model's H path against the transistors in place at each point."""
+    freqs, measured = h_data
     rows = []
     for band, h1, h2, freq in where:
-        simulated = gains[(band, h1, h2, freq)]
+        index = int(np.argmin(abs(freqs - freq)))
+        if abs(freqs[index] - freq) > 1e6:
+            raise spice.SpiceError(f"no in-place point at {freq:g} Hz")
+        simulated = measured[(band, h1, h2)][index]
         modelled = complex(model.h_path(freq, h1, h2, corner, band))
         ratio = modelled / simulated
         rows.append(dict(band=band, h1=h1, h2=h2, freq=freq,
@@ -363,52 +585,33 @@ def errors(corner, gains, where):
     return rows
 
 
-def fit_single_bit(table, gains, max_evaluations=200):
-    """Open-switch capacitance of both arrays from the H-path gain at single-bit codes.
-
-    The open switch's device values put too much capacitance on S1, so the
-    model read 1.2 dB high at C1 code 0 (tt).  c_off of each array is
-    therefore fitted as a scale on its device value, on single-bit pairs
-    alone.
-    """
-    fit_points = points(fit_pairs())
-    start = (table["c1"]["c_off"], table["c2"]["c_off"])
-
-    def scaled(scale):
-        trial = copy.deepcopy(table)
-        trial["c1"]["c_off"] = start[0] * scale[0]
-        trial["c2"]["c_off"] = start[1] * scale[1]
-        return trial
-
-    def residual(scale):
-        corner = corner_model(scaled(scale))
-        logs = [np.log(complex(model.h_path(freq, h1, h2, corner, band)) / gains[(band, h1, h2, freq)])
-                for band, h1, h2, freq in fit_points]
-        return np.concatenate([np.real(logs), np.imag(logs)])
-
-    result = least_squares(residual, [1.0, 1.0], bounds=(0.2, 3.0), max_nfev=max_evaluations)
-    if not result.success:
-        raise spice.SpiceError(f"single-bit fit did not converge: {result.message}")
-    return scaled(result.x)
-
-
 # ---------------------------------------------------------------------------
 # fit of one corner
 # ---------------------------------------------------------------------------
 
-def fit_corner(env, extra_pairs=()):
-    """Fit the model at the run's corner and sample from block runs.
+def fit_corner(env, extra_pairs=(), noise=False):
+    """Fit the model at the run's corner and sample.
 
-    Returns the parameter table and the block gains, which hold the fit's
-    single-bit pairs and any extra pairs asked for.
+    The top level runs first and gives the main path, the DC levels of the
+    H cells and their H path in place at the fit pairs and any extra pairs.
+    The schematic of the H cells then runs at those levels for its device
+    values, and the free parameters are fitted to the H path in place.
+    Returns the parameter table and the in-place data.
     """
     vdd = env["vdd"]
-    pairs = list(dict.fromkeys(fit_pairs() + list(extra_pairs)))
-    text = run("model_block", block_deck(vdd, pairs), env)
-    values, probes, gains = parse_block(text, pairs)
-    text = run("model_main", main_deck(vdd), env)
-    main_gains, short, noise = parse_main(text)
-    main_path = {band: main_parameters(main_gains, short, noise, band) for band in (0, 1)}
-    table = corner_table(values, probes, main_path, env["temp"])
-    return fit_single_bit(table, gains), gains
+    read = cells()
+    fitting = {band: fit_pairs(band) for band in (0, 1)}
+    pairs = {band: list(dict.fromkeys(fitting[band] + list(extra_pairs))) for band in (0, 1)}
+    text = run("model_inplace", inplace_deck(vdd, pairs, noise), env)
+    levels, noise_power, main, short, h_data = parse_inplace(text, env["dir"], pairs, noise)
+    main_path = {band: main_parameters(main, short, noise_power, band) for band in (0, 1)}
 
+    deck, paths, fixed_count = block_deck(vdd, levels, read)
+    text = run("model_block", deck, env)
+    values, probes = parse_block(text, paths, fixed_count)
+    table = corner_table(values, probes, main_path, env["temp"], wire_n1(), fixed_count)
+    table["levels"] = levels
+
+    fitted, free = fit_inplace(table, h_data, fitting)
+    fitted["free"] = free
+    return fitted, h_data

@@ -3,17 +3,23 @@
 # ==========================================================================
 import math
 
+import numpy as np
+
 from goshrx import measure, model, modelfit, spice
 from goshrx.fixture import code_bits, fixture, reference_check
 
 MAX_EVALUATIONS = 40
 MAX_ROUNDS = 12
 LOSS_PENALTY_DB = 100.0
-H1_DEVICE = "n.xdut.xcore.xhpf1.xmh1.nsg13_lv_pmos"
+S1_NODE = "xdut.xcore.xhpf1.s1"
+N1_NODE = "xdut.xcore.n1"
+
+# every f1 of 0.4 to 2.0 GHz and its 3f1 on one 0.1 GHz grid
+SWEEP = (57, 0.4e9, 6.0e9)
 
 
 def fitted_corner(env):
-    """Model of the run's corner and mismatch sample, fitted from its own block runs."""
+    """Model of the run's corner and mismatch sample, fitted from its own block and in-place runs."""
     table, _ = modelfit.fit_corner(env)
     return modelfit.corner_model(table, env["corner"])
 
@@ -22,6 +28,11 @@ def neighbours(code):
     h1, h2 = code
     return [(h1 + a, h2 + b) for a in (-1, 0, 1) for b in (-1, 0, 1)
             if 0 <= h1 + a < model.CODES and 0 <= h2 + b < model.CODES]
+
+
+def code_margin(h1, h2):
+    """Distance in LSB of a code pair from the nearer end stop of either array."""
+    return min(h1, h2, model.CODES - 1 - h1, model.CODES - 1 - h2)
 
 
 def code_lines(vdd, h1, h2):
@@ -33,53 +44,74 @@ def code_lines(vdd, h1, h2):
     return lines
 
 
-def sweep_deck(f1_hz, band, codes, vdd):
-    """One run: the gain at f1 with rejection off, then f1 and 3f1 at each code."""
+# ---------------------------------------------------------------------------
+# code sweep: one run per band, every pair over the whole grid
+# ---------------------------------------------------------------------------
+
+def sweep_deck(name, band, codes, vdd):
+    """Gain into mix over the grid with rejection off, then at each code pair."""
     first = codes[0]
+    count, start, stop = SWEEP
     control = ["op"]
     control += reference_check().strip().splitlines()
-    control += [f"let h1_vds = @{H1_DEVICE}[vds]",
-                f"let h1_vdss = @{H1_DEVICE}[vdss]",
-                'echo "HEADROOM $&h1_vds $&h1_vdss"']
+    # H1's source-drain voltage from its terminals, which an extracted netlist keeps
+    control += [f"let h1_vsd = v({S1_NODE}) - v({N1_NODE})",
+                'echo "HEADROOM $&h1_vsd"']
 
     # rejection off
     control += ["alter vhr_en dc = 0",
-                f"ac lin 1 {f1_hz:g} {f1_hz:g}",
-                "let off_re = real(v(mix))",
-                "let off_im = imag(v(mix))",
-                'echo "OFF $&off_re $&off_im"',
+                f"ac lin {count} {start:g} {stop:g}",
+                "let mixv = v(mix)",
+                f"wrdata {name}_off.txt mixv",
                 f"alter vhr_en dc = {vdd:g}"]
 
     # each code pair
-    for h1, h2 in codes:
+    for index, (h1, h2) in enumerate(codes):
         control += code_lines(vdd, h1, h2)
-        control += [f"ac lin 3 {f1_hz:g} {3 * f1_hz:g}",
+        control += [f"ac lin {count} {start:g} {stop:g}",
                     "let mixv = v(mix)",
-                    "let f1_re = real(mixv[0])",
-                    "let f1_im = imag(mixv[0])",
-                    "let f3_re = real(mixv[2])",
-                    "let f3_im = imag(mixv[2])",
-                    f'echo "CODE {h1} {h2} $&f1_re $&f1_im $&f3_re $&f3_im"']
+                    f"wrdata {name}_{index}.txt mixv"]
     deck = fixture(vdd, first[0], first[1], enable=1, band=band)
+    # Every pair needs its own operating point.  Going straight to gmin
+    # stepping, which the first Newton attempt ends in anyway, saves a third
+    # of the run with an extracted LNA.
+    deck += "\n.options noopiter\n"
     return deck + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def parse_sweep(text):
-    off, points, headroom = None, {}, None
+def parse_headroom(text):
     for line in text.splitlines():
         words = line.split()
-        if not words:
-            continue
-        if words[0] == "OFF":
-            off = complex(float(words[1]), float(words[2]))
-        elif words[0] == "CODE":
-            values = [float(word) for word in words[3:7]]
-            points[(int(words[1]), int(words[2]))] = (complex(values[0], values[1]), complex(values[2], values[3]))
-        elif words[0] == "HEADROOM":
-            headroom = float(words[1]) - float(words[2])
-    if off is None or headroom is None:
-        raise spice.SpiceError("code sweep: rejection-off gain or H1 operating point missing")
-    return off, points, headroom
+        if len(words) == 2 and words[0] == "HEADROOM":
+            return float(words[1])
+    raise spice.SpiceError("code sweep: H1 operating point missing")
+
+
+def run_pairs(name, band, codes, env):
+    """One ngspice run: the grid, the rejection-off gain and the gain at each pair, and H1's source-drain voltage."""
+    text = spice.run(name, sweep_deck(name, band, codes, env["vdd"]), env=env)
+    vsd = parse_headroom(text)
+    freqs, values = spice.read_wrdata(env["dir"] / f"{name}_off.txt", 1)
+    off = values[:, 0]
+    gains = {}
+    for index, code in enumerate(codes):
+        pair_freqs, values = spice.read_wrdata(env["dir"] / f"{name}_{index}.txt", 1)
+        if pair_freqs.shape != freqs.shape or not np.allclose(pair_freqs, freqs):
+            raise spice.SpiceError(f"code sweep: pair {code} on another grid")
+        gains[tuple(code)] = values[:, 0]
+    return freqs, off, gains, vsd
+
+
+def evaluate(freqs, off, gains, f1_hz):
+    """Rejection and wanted loss of each pair at f1."""
+    results = {}
+    off_f1 = measure.at_frequency(freqs, off, f1_hz)
+    for code, values in gains.items():
+        gain_f1 = measure.at_frequency(freqs, values, f1_hz)
+        gain_3f1 = measure.at_frequency(freqs, values, 3 * f1_hz)
+        results[code] = dict(h1=code[0], h2=code[1], rej_db=measure.rejection_db(gain_f1, gain_3f1),
+                             loss_db=measure.db20(off_f1) - measure.db20(gain_f1))
+    return results
 
 
 def score(result):
@@ -92,61 +124,92 @@ def score(result):
     return result["rej_db"]
 
 
-def simulate(name, f1_hz, band, codes, env):
-    """Rejection and wanted loss of each code pair, from one ngspice run."""
-    text = spice.run(name, sweep_deck(f1_hz, band, codes, env["vdd"]), env=env)
-    off, points, margin = parse_sweep(text)
-    missing = [code for code in codes if code not in points]
-    if missing:
-        raise spice.SpiceError(f"code sweep: no result for {missing}")
-    results = {}
-    for code, (gain_f1, gain_3f1) in points.items():
-        results[code] = dict(h1=code[0], h2=code[1],
-                             rej_db=measure.rejection_db(gain_f1, gain_3f1),
-                             loss_db=measure.db20(off) - measure.db20(gain_f1))
-    return results, margin
+def margin_of(vsd, band, corner):
+    """H1's saturation margin: its source-drain voltage in the run less the
+    saturation voltage that the corner's block run read (none: the bare
+    source-drain voltage)."""
+    vdsat = corner.h1_vdsat.get(band, 0.0) if corner is not None else 0.0
+    return vsd - vdsat
+
+
+def simulate(name, f1_hz, band, codes, env, corner=None):
+    """Rejection and wanted loss of each code pair at f1, from one ngspice run."""
+    freqs, off, gains, vsd = run_pairs(name, band, list(codes), env)
+    return evaluate(freqs, off, gains, f1_hz), margin_of(vsd, band, corner)
+
+
+# ---------------------------------------------------------------------------
+# ring: the model's pair and its one-LSB neighbours
+# ---------------------------------------------------------------------------
+
+def ring_codes(requests, corner, env=None, name="ring"):
+    """Rings of several (f1, band), with the pairs of each band in one run.
+
+    Pairs within the wanted-loss limit rank by rejection.  Where none is
+    within it, the pair that loses least is taken, and its rejection and
+    loss are still returned.  results holds every pair of the ring.
+    """
+    env = env or spice.environment()
+    choices = [model.best_code(f1, corner, band) for f1, band in requests]
+    rings = []
+    for band in sorted({band for _, band in requests}):
+        indices = [index for index, (_, b) in enumerate(requests) if b == band]
+        codes = list(dict.fromkeys(code for index in indices
+                                   for code in neighbours((choices[index]["h1"], choices[index]["h2"]))))
+        freqs, off, gains, vsd = run_pairs(f"{name}_b{band}", band, codes, env)
+        margin = margin_of(vsd, band, corner)
+        for index in indices:
+            f1 = requests[index][0]
+            start = (choices[index]["h1"], choices[index]["h2"])
+            results = evaluate(freqs, off, {code: gains[code] for code in neighbours(start)}, f1)
+            best = max(results, key=lambda code: score(results[code]))
+            chosen = results[best]
+            rings.append((index, dict(f1=f1, h1=chosen["h1"], h2=chosen["h2"], band=band, rej_db=chosen["rej_db"],
+                                      loss_db=chosen["loss_db"], start=start, model_rej_db=choices[index]["rej_db"],
+                                      model_loss_db=choices[index]["loss_db"], evaluations=len(results),
+                                      headroom_v=margin, results=results)))
+    return [ring for _, ring in sorted(rings, key=lambda item: item[0])]
 
 
 def ring_code(f1_hz, band, corner, env=None):
     """Best of the model's pair and its one-LSB neighbours, at transistor level."""
-    env = env or spice.environment()
-    choice = model.best_code(f1_hz, corner, band)
-    start = (choice["h1"], choice["h2"])
-    name = f"ring_{f1_hz / 1e9:.1f}g_{band}".replace(".", "g", 1)
-    results, margin = simulate(name, f1_hz, band, neighbours(start), env)
-    best = max(results, key=lambda code: score(results[code]))
-    chosen = results[best]
-    return dict(h1=chosen["h1"], h2=chosen["h2"], band=band, rej_db=chosen["rej_db"], loss_db=chosen["loss_db"],
-                start=start, evaluations=len(results), headroom_v=margin)
+    name = f"ring_{f1_hz / 1e9:.1f}".replace(".", "g")
+    return ring_codes([(f1_hz, band)], corner, env=env, name=name)[0]
 
 
-def best_code(f1_hz, band, env=None, start=None, corner=None):
+# ---------------------------------------------------------------------------
+# hill climb
+# ---------------------------------------------------------------------------
+
+def best_code(f1_hz, band, env=None, start=None, corner=None, known=None):
     """Best code pair at the corner by a 3 x 3 hill climb from the model's choice.
 
     Every round simulates the unvisited neighbours of the current pair in
     one ngspice run and moves to the best of them, until none improves or
-    the evaluation count runs out.
+    the evaluation count runs out.  known holds pairs already simulated at
+    this f1 in the same corner and sample (a ring), which are not run again.
     """
     env = env or spice.environment()
+    corner = corner or fitted_corner(env)
     if start is None:
-        choice = model.best_code(f1_hz, corner or fitted_corner(env), band)
+        choice = model.best_code(f1_hz, corner, band)
         start = (choice["h1"], choice["h2"])
-    results = {}
+    results = dict(known or {})
     headroom = []
     current = tuple(start)
-    name = f"trim_{f1_hz / 1e9:.1f}_b{band}".replace(".", "g")
+    name = f"climb_{f1_hz / 1e9:.1f}_b{band}".replace(".", "g")
     for step in range(MAX_ROUNDS):
         wanted = [code for code in neighbours(current) if code not in results]
         wanted = wanted[:max(0, MAX_EVALUATIONS - len(results))]
         if wanted:
-            found, margin = simulate(f"{name}_{step}", f1_hz, band, wanted, env)
+            found, margin = simulate(f"{name}_{step}", f1_hz, band, wanted, env, corner)
             headroom.append(margin)
             results.update(found)
-        known = [code for code in neighbours(current) if code in results]
-        best = max(known, key=lambda code: score(results[code]))
+        known_here = [code for code in neighbours(current) if code in results]
+        best = max(known_here, key=lambda code: score(results[code]))
         if score(results[best]) <= score(results[current]):
             break
         current = best
     chosen = results[current]
     return dict(h1=chosen["h1"], h2=chosen["h2"], band=band, rej_db=chosen["rej_db"], loss_db=chosen["loss_db"],
-                start=tuple(start), evaluations=len(results), headroom_v=min(headroom))
+                start=tuple(start), evaluations=len(results), headroom_v=min(headroom, default=math.inf))

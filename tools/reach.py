@@ -13,6 +13,7 @@ from goshrx import model  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 WANTED_HZ = [0.5e9, 1.0e9, 1.6e9]
+GRID_HZ = [0.4e9 + 0.1e9 * step for step in range(17)]
 NOISE_HZ = 0.8e9
 NOISE_BAND = 0
 
@@ -52,6 +53,18 @@ def main():
             print(f"{name:<10} {f1 / 1e9:6.1f} {choice['band']:4d} {choice['h1']:3d} {choice['h2']:3d} "
                   f"{choice['rej_db']:7.1f} {choice['loss_db']:7.2f} {step1:6.3f} {step2:6.3f} "
                   f"{h_noise_db(f1, choice, corner):9.1f}")
+
+    print()
+    print(f"{'corner':<10} {'grid min dB':>11} {'at GHz':>6} {'margin LSB':>10} {'at GHz':>6}  codes H1/H2 over 0.4 to 2.0 GHz")
+    for name in CORNERS:
+        corner = scaled(model.load(name), args.g_sub_scale)
+        choices = [model.best_code(f1, corner) for f1 in GRID_HZ]
+        margins = [min(c["h1"], c["h2"], model.CODES - 1 - c["h1"], model.CODES - 1 - c["h2"]) for c in choices]
+        low = min(range(len(GRID_HZ)), key=lambda index: choices[index]["rej_db"])
+        tight = min(range(len(GRID_HZ)), key=lambda index: margins[index])
+        codes = " ".join(f"{c['h1']}/{c['h2']}" for c in choices)
+        print(f"{name:<10} {choices[low]['rej_db']:11.1f} {GRID_HZ[low] / 1e9:6.1f} {margins[tight]:10d} "
+              f"{GRID_HZ[tight] / 1e9:6.1f}  {codes}")
 
     print()
     print(f"{'corner':<10} {'NF dB':>6}  H-path sources at 0.8 GHz, % of the source noise at X")

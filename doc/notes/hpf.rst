@@ -10,12 +10,14 @@ goshrx_hpf1 and goshrx_hpf2 design notes
 
 goshrx_hpf1 holds H1 and the N1 network. H1 (XMH1, PMOS 100/0.13 um,
 body on its source) takes X through a 5.6 pF coupling capacitor. Its gate
-sits 40 mV (80 mV with hr_band high) above vss, from the ibn_h1g current
-in a 2 kohm resistor below an NMOS diode that holds the pin. The gate is
-that low because with hr_band high at slow_cold H1 needs 0.72 V of Vsg,
-which leaves 0.28 V for its source current. The source current comes from
-a PMOS mirror of ibp_h1 (1:43.75, 300/0.25 um) whose drain is H1's source
-node S1 itself. Its gate is filtered to vdd (20 kohm and 2.4 pF) and it is
+sits 72 mV (144 mV with hr_band high) above vss, from the ibn_h1g current
+in a 3.6 kohm resistor below an NMOS diode that holds the pin. H1's
+saturation margin is about the gate level plus its threshold less N1, so
+the gate level sets the margin at fast_hot, where the threshold is lowest
+and N1 highest. The gate cannot go much higher, because with hr_band high
+at slow_cold S1 then sits at 0.79 V and leaves 0.29 V for the source
+current. The source current comes from a PMOS mirror of ibp_h1 (1:43.75,
+300/0.25 um) whose drain is H1's source node S1 itself. Its gate is filtered to vdd (20 kohm and 2.4 pF) and it is
 degenerated at vdd by 32 ohm. The C1 array sits between S1 and vss: 31
 unit capacitors of 59 fF, each with its own 8/0.13 um NMOS switch at the
 vss end, the units of bit k switched by h1_b<k>. The fixed capacitance at
@@ -23,8 +25,8 @@ S1 (source device drain and open switches, 0.31 pF) is the array's offset.
 
 N1 is R1 (820 ohm) to vss beside a series Cz (2.2 pF) and Rz (4.7 kohm),
 and an NMOS sink (mirror of ibn_n1, 1:32.8, 92/0.25 um with 72 ohm at vss)
-that carries 0.75 of H1's current, so R1 drops 0.18 V (0.29 V with hr_band
-high). In band the network is 700 ohm beside N1's own capacitance.
+that carries 0.75 of H1's current, so R1 drops 0.17 V (0.27 V with hr_band
+high) at tt. In band the network is 700 ohm beside N1's own capacitance.
 
 goshrx_hpf2 holds H2 (XMH2, NMOS 104/0.13 um), coupled from N1 by 1.7 pF.
 The ibn_h2g line is held by an NMOS diode and copied through a PMOS pair
@@ -40,6 +42,10 @@ from OUT while rejection is off.
 Every current source of the H path connects straight to its signal node,
 with only its gate filtered, because a source fed through 100 ohm and
 10 pF puts those 100 ohm on the signal node above 160 MHz (section 6).
+
+Both cells are hand-written netlists with one instance for each array
+unit, so that each unit draws its own mismatch and the layout draws each.
+The model fit reads the sizes it needs from their instance lines.
 
 2. Ports
 --------
@@ -91,9 +97,11 @@ The tables give the ports in netlist order.
 3. Operating point
 ------------------
 
-The table gives the operating point of the two blocks with ideal 20 uA
-(hr_band low) and 40 uA (high) lines and OUT held at 0.6 V. The margin is
-H1's source-to-drain voltage less its saturation voltage.
+The table gives the operating point in the top level with rejection on,
+from the model fit of the trim bench: node levels in place, device values
+from the schematic of the cells at those levels. The lines come from the
+beta multiplier, so H1's current and gm differ from the 20 uA (40 uA)
+lines of the block testbench, by up to 20 % at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -106,76 +114,61 @@ H1's source-to-drain voltage less its saturation voltage.
      - slow_cold high
      - fast_hot low
      - fast_hot high
-   * - H1 current (mA)
-     - 0.88
-     - 1.69
-     - 0.83
-     - 1.58
-     - 0.92
-     - 1.77
+   * - S1 (V)
+     - 0.635
+     - 0.772
+     - 0.681
+     - 0.792
+     - 0.588
+     - 0.755
+   * - N1 (V)
+     - 0.169
+     - 0.267
+     - 0.128
+     - 0.197
+     - 0.217
+     - 0.349
+   * - OUT (V)
+     - 0.544
+     - 0.476
+     - 0.594
+     - 0.531
+     - 0.490
+     - 0.423
    * - H1 gm (mS)
      - 9.2
      - 13.4
-     - 9.5
-     - 13.7
-     - 8.7
-     - 12.8
-   * - S1 (V)
-     - 0.61
-     - 0.72
-     - 0.69
-     - 0.80
-     - 0.51
-     - 0.63
-   * - N1 (V)
-     - 0.18
-     - 0.29
-     - 0.16
-     - 0.25
-     - 0.19
-     - 0.31
-   * - H1 margin (V)
-     - 0.24
-     - 0.20
-     - 0.37
-     - 0.35
-     - 0.10
-     - 0.06
-   * - H2 current (mA)
-     - 0.91
-     - 1.71
-     - 0.93
-     - 1.71
-     - 0.89
-     - 1.67
+     - 8.2
+     - 11.8
+     - 10.5
+     - 15.2
+   * - H1 saturation voltage (V)
+     - 0.193
+     - 0.231
+     - 0.155
+     - 0.186
+     - 0.235
+     - 0.281
    * - H2 gm (mS)
      - 12.3
-     - 18.9
-     - 13.5
-     - 20.1
+     - 18.2
      - 11.3
-     - 17.5
-   * - S2 (V)
-     - 0.28
-     - 0.31
-     - 0.31
-     - 0.30
-     - 0.23
-     - 0.26
+     - 16.8
+     - 13.6
+     - 19.0
 
-The N1 sink runs below saturation with hr_band low (0.13 V across it
-against 0.16 V of saturation voltage at tt, 0.11 against 0.14 V at
-slow_cold), which the model carries as its output conductance. The H2 sink
-is at the edge of saturation at fast_hot (0.19 V against 0.20 V with
-hr_band high).
+H1's margin (its source-drain voltage less its saturation voltage) is
+worst at fast_hot with hr_band high, 0.125 V. The N1 sink runs below
+saturation with hr_band low at slow_cold (0.13 V across it), which the
+model carries as its output conductance.
 
 4. Figures
 ----------
 
-The table gives the trim bench of the sign-off run of this release
-(``signoff run signoff/goshrx.toml``), on the top level with the LNA, SUB
-and bias blocks. Rejection is at the hill climb's pair, hr_band low for
-0.5 GHz and high for 1.0 and 1.6 GHz.
+The table gives the trim bench (``signoff sim signoff/goshrx.toml trim
+--corner CORNER --samples 0``) with goshrx_lna extracted and the other
+blocks on their schematics. Rejection is at the ring's pair, hr_band low
+for 0.5 GHz and high for 1.0 and 1.6 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -186,56 +179,131 @@ and bias blocks. Rejection is at the hill climb's pair, hr_band low for
      - slow_cold
      - fast_hot
    * - rej_0g5_db
-     - 37.5
-     - 38.1
-     - 27.8
+     - 36.6
+     - 52.1
+     - 26.0
    * - rej_1g0_db
-     - 47.3
-     - 47.4
-     - 34.3
+     - 38.0
+     - 46.5
+     - 47.2
    * - rej_1g6_db
-     - 27.5
+     - 28.3
+     - 26.0
      - 25.5
-     - 24.1
+   * - loss_0g5_db, loss_1g0_db, loss_1g6_db
+     - -0.06, 1.77, 0.94
+     - -0.53, 0.80, 0.77
+     - -0.19, 2.92, 1.58
+   * - Model's pair at 0.5, 1.0, 1.6 GHz (H1/H2)
+     - 17/31, 1/15, 3/0
+     - 15/19, 0/9, 1/0
+     - 31/31, 3/26, 10/0
+   * - Ring's pair
+     - 17/31, 1/16, 3/0
+     - 15/19, 0/10, 1/0
+     - 31/31, 3/27, 9/0
+   * - Climb's pair
+     - 17/31, 1/16, 3/0
+     - 15/19, 0/11, 1/0
+     - 31/31, 3/27, 9/0
+   * - Climb's rejection (dB)
+     - 36.6, 38.0, 28.3
+     - 52.1, 53.6, 26.0
+     - 26.0, 47.2, 25.5
+   * - model_miss_lsb at 0.5, 1.0, 1.6 GHz
+     - 0, 1, 0
+     - 0, 2, 0
+     - 0, 1, 1
    * - nf_0g8_db
-     - 3.68
-     - 3.53
-     - 3.88
-   * - Codes at 0.5, 1.0, 1.6 GHz (H1/H2)
-     - 17/31, 1/17, 3/0
-     - 13/22, 0/11, 1/0
-     - 31/31, 5/19, 11/0
-   * - Wanted loss at 0.5, 1.0, 1.6 GHz (dB)
-     - -0.04, 1.96, 0.98
-     - -0.30, 0.95, 0.77
-     - -0.12, 1.80, 1.81
-   * - h1_headroom_v (worst run)
-     - 0.208
-     - 0.353
-     - 0.048
+     - 3.77
+     - 3.64
+     - 3.89
+   * - h1_headroom_v
+     - 0.273
+     - 0.398
+     - 0.125
 
-On five mismatch samples at tt the trim bench of the sign-off run of this
-release (``signoff run signoff/goshrx.toml``) gave 29.0 to 51.2 dB at
-0.5 GHz, 31.4 to 51.5 dB at 1.0 GHz and 25.3 to 31.0 dB at 1.6 GHz.
+On five mismatch samples at tt (``signoff sim signoff/goshrx.toml trim
+--corner tt --samples 5``) the rejection rows gave 26.2 to 50.7 dB at
+0.5 GHz, 25.0 to 40.4 dB at 1.0 GHz and 26.8 to 31.5 dB at 1.6 GHz. The
+wanted loss was at most 2.96 dB (1.0 GHz, sample 5) and H1's margin at
+least 0.247 V. The model's pair missed the climb's end by 2 LSB of H2 at
+0.5 GHz on sample 4 and at 1.0 GHz on samples 2 and 4, and by at most one
+LSB elsewhere.
 
-In the same run the share of the output noise at 0.8 GHz divides at tt
-into the H1 source 6.5 %, the N1 sink 5.8 %, H1 with
-its gate bias 5.6 %, the H2 sink 2.6 %, R1 1.4 %, H2 1.0 % and Rz 0.2 %.
-The LNA gives 53 % and the SUB 22 %.
+The range benches (``signoff sim signoff/goshrx.toml range --corner
+CORNER`` and ``grid --corner tt``) gave the figures below. The code
+margin is 0 LSB at every corner, because the arrays reach their stops
+inside the band (notes/reach.rst, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - grid_min_db (0.4 to 2.0 GHz)
+     - 16.0 (0.4 GHz)
+     - not run
+     - not run
+   * - edge_min_db (0.4, 2.0 GHz, threshold)
+     - 16.0 (0.4 GHz)
+     - 16.8 (0.9 GHz, band 0)
+     - 12.8 (0.4 GHz)
+   * - Codes at 0.4 and 2.0 GHz (H1/H2)
+     - 26/31, 2/0
+     - 17/31, 31/31
+     - 31/31, 5/0
+   * - code_margin_lsb
+     - 0
+     - 0
+     - 0
+
+In the same run at tt the share of the output noise at 0.8 GHz divides
+into the H1 source 8.0 %, the N1 sink 6.6 %, H1 with its gate bias
+5.6 %, the H2 sink 2.5 %, R1 1.6 %, H2 1.1 % and Rz 0.3 %. The LNA gives
+52 % and the SUB 21 %.
 
 5. Trim search
 --------------
 
-goshrx.trimsearch.best_code starts from the model's pair for the corner
-and band, simulates the unvisited pairs of its 3 x 3 neighbourhood in one
-ngspice run (one operating point and an AC run at f1, 2 f1 and 3 f1 per
-pair, with the rejection-off gain at f1 taken first in the same run), and
-moves to the best neighbour until none improves, within 40 evaluations.
-Pairs within the 3 dB wanted-loss limit rank by rejection, and pairs
-beyond it rank below them by their excess loss, so that a climb that
-starts outside the limit first walks into it. Rejection is the gain at f1
-over the gain at 3f1 into mix. When the search ends outside the limit the
-bench prints no rejection figure for that f1.
+The rejection rows take the best of the model's pair and its eight
+one-LSB neighbours (the ring, goshrx.trimsearch.ring_code), with the model
+fitted in the same run at the same corner and sample. Pairs within the
+3 dB wanted-loss limit rank by rejection. Where no pair of the ring is
+within it, the pair that loses least is taken, and its rejection is still
+printed. The wanted loss at the chosen pair is printed beside it
+(loss_0g5_db and so on) and has its own rows.
+
+One ngspice run holds every pair of one band. Each pair gets its own
+operating point and an AC sweep from 0.4 to 6.0 GHz in 0.1 GHz steps,
+which holds f1 and 3f1 for every f1 of the band, and the rejection-off
+gain is swept once at the start. Rings of neighbouring f1 share most of
+their pairs, which the range bench uses. Rejection is the gain at f1 over
+the gain at 3f1 into mix.
+
+The trim bench also climbs from the model's pair (goshrx.trimsearch.
+best_code): each round simulates the unvisited neighbours of the current
+pair and moves to the best, until none improves or 40 pairs have run,
+starting from the ring's results. The climb's rejection and codes are
+printed only. The larger of the two arrays' distances between the model's
+pair and the climb's end is printed as model_miss_lsb and must be at most
+one LSB, which shows that the ring holds the transistors' null.
+
+The range bench (benches/range.py) runs the rings at f1 = 0.4 and
+2.0 GHz, at the band threshold (0.9 GHz) in both bands and at 0.5, 1.0 and
+1.6 GHz at every corner, and at every f1 from 0.4 to 2.0 GHz in 0.1 GHz
+steps at tt. It prints the worst rejection on the grid and at the edges
+and thresholds, and the code margin, the distance of the chosen codes from
+the nearer end stop at 0.4, 0.5, 1.0, 1.6 and 2.0 GHz.
+
+H1's saturation margin (h1_headroom_v) is its source-drain voltage in each
+trim run, read from the terminals S1 and N1, less the saturation voltage
+that the block run of the model fit reads from the schematic of H1 at the
+same bias. Both survive extraction of goshrx_hpf1, whose devices are
+renumbered.
 
 6. Design failures
 ------------------
@@ -270,7 +338,34 @@ H1 at the edge of saturation at fast_hot
    the PMOS threshold. Doubling the gate bias resistor (40 and 80 mV) gave
    0.03 V of margin in the block and 0.013 V in the top level. Raising the
    N1 sink's share from 0.72 to 0.75 of H1's current lowered N1 by 30 mV,
-   for 0.06 V in the block and 0.048 V in the top level.
+   for 0.06 V in the block and 0.048 V in the top level. The gate resistor
+   went from 2 to 3.6 kohm (72 and 144 mV), which gave 0.125 V in the top
+   level and left S1 at 0.79 V at slow_cold with hr_band high. H1's lead
+   (h1_highpass) fell from 47.0 to 41.3 degrees at slow_cold.
+
+Model pair up to 9 LSB from the transistors' best pair
+   The first fit took every device value from a block deck that fed the H
+   cells ideal 20 uA lines and held OUT at 0.6 V. In the top level the
+   beta multiplier's lines, OUT at 0.42 to 0.59 V and the code drivers'
+   1 kohm made the H path 0.4 to 1.9 dB weaker than the block, most at the
+   low codes, so the model's pair sat 4 to 9 LSB of H2 from the climb's at
+   1.0 GHz. The fit now measures the H path in place in the top level,
+   runs the block deck at the lines' and OUT's levels read there, models
+   the open switches' gates behind their driver, and fits its free
+   parameters to the H path in place (notes/reach.rst, section 5).
+
+Open switches' gates follow their drains
+   The code drivers hold each bit's gates through 1 kohm, so above 1 GHz
+   the gates of the open switches follow their drains through Cgd, and
+   the open switch's capacitance falls. With the gates at AC ground in the
+   model, the H path at code 0 read 0.5 to 0.9 dB high. The model carries
+   each bit's gate node and the driver resistance of the bench fixture.
+
+Every operating point of the extracted LNA starts with gmin stepping
+   With goshrx_lna extracted (about 1000 finger devices) every operating
+   point took 5.6 s, and each first Newton attempt failed into dynamic
+   gmin stepping. The sweep decks set noopiter, which goes to gmin
+   stepping at once and takes 3.8 s.
 
 Singular matrix at the Rz node
    With Rz at 4.7 kohm between N1 and Cz, ngspice warned of a singular

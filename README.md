@@ -70,10 +70,9 @@ IHP SG13G2 kit under PDK_ROOT and signoff of the chip workplace):
 | `make test` | installs the Python packages, builds the gm/ID tables and the reach study, runs the unit tests and `signoff run` on every configuration in signoff/ |
 
 `.ci/run` calls `make test`. One bench at one corner is `make sim BENCH=ac CORNER=tt`.
-Three files are generated and committed with their generators: the H-path
-cells (`make cells`, tools/gen_hpf.py), the model's parameter table
-(`make fit`, tools/fit_model.py, which runs the model bench at each corner)
-and the datasheet curves (`make plots`, tools/plot_datasheet.py).
+Two files are generated and committed with their generators: the model's
+parameter table (`make fit`, tools/fit_model.py, which runs the model bench
+at each corner) and the datasheet curves (`make plots`, tools/plot_datasheet.py).
 
 The project needs the `signoff` command, which judges every row of the
 specification at every corner. Its last line is the verdict, and only
