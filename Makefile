@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps gmid reach layout layout-plot run test unit signoff sim fit plots clean
+.PHONY: all deps gmid reach layout extract layout-plot run test unit signoff sim crossed fit plots clean
 
-all: gmid reach layout
+all: gmid reach layout extract
 
 # Python packages the project imports
 deps:
@@ -25,6 +25,12 @@ reach: deps
 # drawn core: build/gds/goshrx_lna.gds and goshrx_hpf1.gds, and their plots in doc/
 layout: deps
 	$(PYTHON) layout/goshrx_core.py
+
+# extracted core for the benches: Magic's flat netlist, then its parallel
+# fingers merged into one device each (the cells' extracted key)
+extract: layout
+	$(SIGNOFF) extract signoff/goshrx_lna.toml
+	$(PYTHON) tools/merge_fingers.py build/extracted/goshrx_lna.spice build/extracted/goshrx_lna.merged.spice
 
 layout-plot: deps
 	$(PYTHON) layout/goshrx_core.py --png doc
@@ -58,6 +64,13 @@ BENCH  ?= ac
 CORNER ?= tt
 sim:
 	$(SIGNOFF) sim signoff/goshrx.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossed corners, outside CI; the
+# design notes record the results
+CROSSED := ss_hot_low,ff_cold_low,ff_hot_low,ss_passive_bcs,ff_passive_wcs
+crossed: deps layout
+	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass trim range \
+	  --corner $(CROSSED) --out build/crossed
 
 clean:
 	rm -rf build

@@ -38,6 +38,9 @@ def main():
         "hp_err_f1_ghz": worst["freq"] / 3e9,
         "hp_fit_err_db": max(abs(row["err_db"]) for row in fit_rows),
     }
+    steps = modelfit.array_steps(env)
+    figures.update({"c1_step_err_lsb": steps["c1"], "c2_step_err_lsb": steps["c2"],
+                    "step_err_lsb": max(steps.values())})
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

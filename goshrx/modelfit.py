@@ -23,6 +23,7 @@ MIDDLE = 16
 SWAP_OFF_AMPS = 1e-9
 NOISE_HZ = 0.8e9
 PROBE_HZ = 1e8
+STEP_HZ = 3e9
 
 # sweeps: the main path on a 0.1 GHz grid, the H path in place on a 0.3 GHz grid
 MAIN_SWEEP = (57, 0.4e9, 6.0e9)
@@ -113,8 +114,8 @@ def arrays(instances, top, bit_prefix):
             if sdevice == "sg13_lv_nmos" and snodes[0] == bottom and snodes[1].startswith(bit_prefix):
                 found[int(snodes[1][len(bit_prefix):])].append((name, switch))
     for bit, units in found.items():
-        if len(units) != 2 ** bit:
-            raise spice.SpiceError(f"cell reader: bit {bit} of the array at {top} has {len(units)} units")
+        if not units:
+            raise spice.SpiceError(f"cell reader: bit {bit} of the array at {top} has no unit")
     return found
 
 
@@ -406,6 +407,65 @@ def parse_block(text, labels, fixed_count):
     if not all(np.isfinite(value) and value > 0 for value in probes.values()):
         raise spice.SpiceError("block run: a passive probe read zero, negative or non-finite")
     return values, probes
+
+
+# ---------------------------------------------------------------------------
+# array steps: each bit alone, the array on its own
+# ---------------------------------------------------------------------------
+
+def array_deck(vdd, read, cell, top, prefix):
+    """One array of a cell as drawn in its schematic, its top plate driven
+    at STEP_HZ, each bit switched on alone after all bits off."""
+    _, instances = read[cell]
+    units = arrays(instances, top, prefix)
+    lines = [f"Vtop {top} 0 dc 0 ac 1", f"Vdd vdd 0 {vdd:g}"]
+    lines += [f"Vb{bit} {prefix}{bit} 0 0" for bit in range(BITS)]
+    for bit in range(BITS):
+        for capacitor, switch in units[bit]:
+            for name in (capacitor, switch):
+                nodes, device, parameters, _ = instances[name]
+                nodes = ["0" if node == "vss" else node for node in nodes]
+                lines.append(f"{name} {' '.join(nodes)} {device} {parameters}")
+    control = [f"ac lin 1 {STEP_HZ:g} {STEP_HZ:g}", "let yim = imag(-i(vtop))", 'echo "STEP none $&yim"']
+    for bit in range(BITS):
+        control += [f"alter vb{bit} dc = {vdd:g}", f"ac lin 1 {STEP_HZ:g} {STEP_HZ:g}",
+                    "let yim = imag(-i(vtop))", f'echo "STEP {bit} $&yim"', f"alter vb{bit} dc = 0"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def parse_steps(text):
+    """Capacitance each bit adds at STEP_HZ, from the STEP lines."""
+    read = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "STEP":
+            read[words[1]] = float(words[2]) / (2 * math.pi * STEP_HZ)
+    missing = [key for key in ["none"] + [str(bit) for bit in range(BITS)] if key not in read]
+    if missing:
+        raise spice.SpiceError(f"array run: no step for {', '.join(missing)}")
+    return [read[str(bit)] - read["none"] for bit in range(BITS)]
+
+
+def step_error(steps):
+    """Largest error of a code step, in LSB of the array's mean step, over codes 0 to 31."""
+    lsb = sum(steps) / (2 ** BITS - 1)
+    if not lsb > 0:
+        raise spice.SpiceError("array run: the array's span is not positive")
+
+    def total(code):
+        return sum(step for bit, step in enumerate(steps) if (code >> bit) & 1)
+
+    return max(abs((total(code + 1) - total(code)) / lsb - 1) for code in range(2 ** BITS - 1))
+
+
+def array_steps(env):
+    """Step error of C1 and C2 at the run's corner."""
+    read = cells()
+    errors = {}
+    for key, cell, top, prefix in (("c1", "goshrx_hpf1", "s1", "h1_b"), ("c2", "goshrx_hpf2", "s2", "h2_b")):
+        text = run(f"model_array_{key}", array_deck(env["vdd"], read, cell, top, prefix), env)
+        errors[key] = step_error(parse_steps(text))
+    return errors
 
 
 # ---------------------------------------------------------------------------
