@@ -64,12 +64,13 @@ def test_reader_finds_binary_array(tmp_path):
     assert [len(found[bit]) for bit in range(5)] == [1, 2, 4, 8, 16]
 
 
-def test_reader_missing_unit_fails(tmp_path):
+def test_reader_counts_a_missing_unit(tmp_path):
+    # the array step row judges a short bit, so the reader reports what is drawn
     path = tmp_path / "tiny.spice"
     path.write_text(CELL.format(units=units(skip=(3, 5))))
     _, instances = modelfit.read_cell(path, "tiny")
-    with pytest.raises(SpiceError, match="bit 3"):
-        modelfit.arrays(instances, "s", "b")
+    found = modelfit.arrays(instances, "s", "b")
+    assert [len(found[bit]) for bit in range(5)] == [1, 2, 4, 7, 16]
 
 
 def test_reader_missing_cell_fails(tmp_path):
@@ -188,3 +189,13 @@ def test_block_output_missing_probe_fails():
 def test_block_output_garbled_fails():
     with pytest.raises((SpiceError, ValueError)):
         modelfit.parse_block("OP 0 h1 gm nonsense\n", ["h1"], 0)
+
+
+# array steps
+
+def test_binary_array_has_no_step_error():
+    assert modelfit.step_error([1.0, 2.0, 4.0, 8.0, 16.0]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_missing_unit_of_the_top_bit_is_one_lsb():
+    assert modelfit.step_error([1.0, 2.0, 4.0, 8.0, 15.0]) == pytest.approx(1.0, abs=1e-12)
