@@ -30,7 +30,10 @@ layout: deps
 # fingers merged into one device each (the cells' extracted key)
 extract: layout
 	$(SIGNOFF) extract signoff/goshrx_lna.toml
-	$(PYTHON) tools/merge_fingers.py build/extracted/goshrx_lna.spice build/extracted/goshrx_lna.merged.spice
+	$(SIGNOFF) extract signoff/goshrx_hpf1.toml
+	@for cell in goshrx_lna goshrx_hpf1; do \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; \
+	done
 
 layout-plot: deps
 	$(PYTHON) layout/goshrx_core.py --png doc

@@ -13,12 +13,18 @@ XRG1     gb1      g1       vss      rhigh w=1u l=22u                            
 XMH1     n1       g1       s1       s1       sg13_lv_pmos w=100u l=0.13u ng=20  $ gm/ID 10, 9 mS at 0.88 mA, low band
 
 * H1 source, mirror of ibp_h1
-XMD1     ibp_h1   ibp_h1   d1       d1       sg13_lv_pmos w=6.86u l=0.25u ng=1  $ 1/43.75 of XMO1
-XRD1     vdd      d1       vss      rppd w=2u l=10.5u                           $ 1.4 kohm, 43.75 times XRO1
+* Both bulks are on vdd, so that the pair shares one well. The source drops
+* are equal by design (about 28 mV at 0.88 mA), and so is the body effect.
+XMD1     ibp_h1   ibp_h1   d1       vdd      sg13_lv_pmos w=6.86u l=0.25u ng=1  $ 1/44 of XMO1, one finger of its row
+XRD1     vdd      d1       vss      rppd w=2u l=10.61u                          $ 1.41 kohm, 44 times XRO1
 XRF1     ibp_h1   pg1      vss      rppd w=1u l=77u                             $ 20 kohm gate filter
 XCF1     pg1      vdd      cap_cmim w=40u l=40u                                 $ 2.4 pF, 3 MHz
-XMO1     s1       pg1      o1       o1       sg13_lv_pmos w=300u l=0.25u ng=30  $ gm/ID 12, 0.88 mA, L for matching
+XMO1     s1       pg1      o1       vdd      sg13_lv_pmos w=301.84u l=0.25u ng=44 $ gm/ID 12, 0.88 mA, L for matching, 44 fingers of XMD1
 XRO1     vdd      o1       vss      rppd w=20u l=2.19u                          $ 32 ohm, lifts ro and cuts noise
+* dummies of the XMO1 row, gates on vdd
+XDUM1_0  o1       vdd      o1       vdd      sg13_lv_pmos w=13.72u l=0.25u ng=2 $ row ends
+XDUM1_1  d1       vdd      o1       vdd      sg13_lv_pmos w=6.86u l=0.25u ng=1  $ parts d1 from o1
+XDUM1_2  ibp_h1   vdd      o1       vdd      sg13_lv_pmos w=6.86u l=0.25u ng=1  $ parts ibp_h1 from o1
 
 * C1 array
 * bit 0, 1 unit
@@ -95,10 +101,17 @@ XCZ      n1       nz       cap_cmim w=38.5u l=38.5u                             
 XRZ      nz       vss      vss      rppd w=2u l=35.88u                          $ Rz 4.7 kohm, below Cz for a DC path
 
 * N1 sink, mirror of ibn_n1
-XMD2     ibn_n1   ibn_n1   d2       vss      sg13_lv_nmos w=2.8u l=0.25u ng=1   $ 1/32.8 of XMO2
-XRD2     d2       vss      vss      rppd w=2u l=17.9u                           $ 2.36 kohm, 32.8 times XRO2
+* XMO2 runs at about 0.2 V from drain to source against the diode's 0.5 V, and
+* each of its fingers carries 11 % less than XMD2, so 37 fingers give a ratio of 33.
+XMD2     ibn_n1   ibn_n1   d2       vss      sg13_lv_nmos w=2.8u l=0.25u ng=1   $ 1/37 of XMO2, one finger of its row
+XRD2     d2       vss      vss      rppd w=2u l=20.32u                          $ 2.66 kohm, 37 times XRO2
 XRF2     ibn_n1   ng1      vss      rppd w=1u l=77u                             $ 20 kohm gate filter
 XCF2     ng1      vss      cap_cmim w=40u l=40u                                 $ 2.4 pF, 3 MHz
-XMO2     n1       ng1      o2       vss      sg13_lv_nmos w=92u l=0.25u ng=11   $ gm/ID 13, 0.67 mA, 0.75 of H1
+XMO2     n1       ng1      o2       vss      sg13_lv_nmos w=103.6u l=0.25u ng=37 $ gm/ID 10.5, 0.67 mA, 0.75 of H1, 37 fingers of XMD2
 XRO2     o2       vss      vss      rppd w=10u l=2.5u                           $ 72 ohm, lifts ro and cuts noise
+* dummies of the XMO2 row, gates on vss
+XDUM2_0  o2       vss      o2       vss      sg13_lv_nmos w=5.6u l=0.25u ng=2   $ left end, and the second dummy left of XMD2
+XDUM2_1  d2       vss      o2       vss      sg13_lv_nmos w=2.8u l=0.25u ng=1   $ parts d2 from o2
+XDUM2_2  ibn_n1   vss      o2       vss      sg13_lv_nmos w=2.8u l=0.25u ng=1   $ parts ibn_n1 from o2
+XDUM2_3  n1       vss      n1       vss      sg13_lv_nmos w=2.8u l=0.25u ng=1   $ right end, on the last drain
 .ends goshrx_hpf1

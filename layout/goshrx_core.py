@@ -272,10 +272,10 @@ def ringed(cell, x, y, kind, w, l, ng, flip=False, **options):
     return device
 
 
-def gate_pad(cell, device, high="m3", gap=0.3):
-    """Gate bar carried left of the active to a via stack, gap clear of it."""
+def gate_pad(cell, device, high="m3", gap=0.3, right=False):
+    """Gate bar carried left of the active (right with right) to a via stack, gap clear of it."""
     gate, active = device["g"], device["active"]
-    x0 = active[0] - 0.8 - gap
+    x0 = active[2] + gap if right else active[0] - 0.8 - gap
     box(cell, "m1", min(gate[0], x0), gate[1], max(gate[2], x0 + 0.8), gate[3])
     return stack(cell, (x0, gate[1], x0 + 0.8, gate[3]), "m1", high)
 
@@ -293,6 +293,118 @@ def diode(cell, device, gap=0.3):
     box(cell, "m3", gate[0], gate[1], gate[2], drain[3])
     box(cell, "m3", gate[0], drain[1], drain[2], drain[3])
     return gate
+
+
+def mirror_pattern(ng):
+    """Finger order of a mirror row: ng output fingers (o) split about one diode finger (d).
+
+    Dummies (x) close the row and stand beside the diode. With an odd ng the
+    smaller part has a second dummy beside the diode, which brings the two
+    centroids within 0.05 um.
+    """
+    part = [ng // 2, ng - ng // 2]
+    return "x" + "o" * part[0] + "x" * (1 + part[1] - part[0]) + "dx" + "o" * part[1] + "x"
+
+
+def matched_row(cell, xc, y, kind, w, l, pattern, strap=None):
+    """Fingers of several devices on one diffusion in a tie ring, centred on xc, the ring's foot at y.
+
+    pattern holds a letter for each finger. A device's run of fingers starts
+    with a source strip and meets in a gate bar below the row. A dummy (x)
+    parts the strips beside it, or repeats the one net where only one side
+    belongs to a device, and its gate is contacted above the row into the
+    ring. Returns for each letter its gate bars and straps, with the active
+    and the ring.
+    """
+    pitch = l + 0.38
+    width = len(pattern) * pitch + 0.30
+    ring = tap_ring(cell, (xc - width / 2 - 2.5, y, xc + width / 2 + 2.5, y + w + 2.85), "p" if kind == "n" else "n")
+    x, y = xc - width / 2, y + 1.65
+    active = box(cell, "activ", x, y, x + width, y + w)
+    strap = strap or w / 2 - 0.15
+    bands = {"s": (y, y + strap), "d": (y + w - strap, y + w)}
+    count = int((w - 0.14 + 0.18) / 0.34 + 1e-6)
+    first = snap(y + (w - count * 0.34 + 0.18) / 2)
+
+    # strip nets
+    nets = [None] * (len(pattern) + 1)
+    for i, name in enumerate(pattern):
+        if name != "x":
+            if nets[i] not in (None, (name, "s"), (name, "d")):
+                raise ValueError(f"finger {i} of '{pattern}' meets another device without a dummy")
+            nets[i] = nets[i] or (name, "s")
+            nets[i + 1] = (name, "d" if nets[i][1] == "s" else "s")
+    for _ in pattern:
+        for i, name in enumerate(pattern):
+            if name == "x":
+                nets[i] = nets[i] or nets[i + 1]
+                nets[i + 1] = nets[i + 1] or nets[i]
+
+    # gates
+    devices = {}
+    for i, name in enumerate(pattern):
+        cx = x + 0.34 + i * pitch + l / 2
+        if name == "x":
+            box(cell, "poly", cx - l / 2, y - 0.18, cx + l / 2, y + w + 0.25)
+            box(cell, "poly", cx - 0.15, y + w + 0.25, cx + 0.15, y + w + 0.55)
+            box(cell, "cont", cx - 0.08, y + w + 0.32, cx + 0.08, y + w + 0.48)
+            box(cell, "m1", cx - 0.15, y + w + 0.25, cx + 0.15, ring[3] - 0.5)
+            continue
+        box(cell, "poly", cx - l / 2, y - 0.55, cx + l / 2, y + w + 0.18)
+        box(cell, "cont", cx - 0.08, y - 0.48, cx + 0.08, y - 0.32)
+        device = devices.setdefault(name, dict(g=[], s=[], d=[]))
+        if i and pattern[i - 1] == name:
+            device["g"][-1][1] = cx
+        else:
+            device["g"].append([cx, cx])
+    for device in devices.values():
+        for k, (left, right) in enumerate(device["g"]):
+            rect = (min(left - l / 2, left - 0.15), y - 0.55, max(right + l / 2, right + 0.15), y - 0.25)
+            box(cell, "poly", *rect)
+            device["g"][k] = box(cell, "m1", *rect)
+
+    # source and drain strips, each contacted under its own strap
+    segments = []
+    for j, net in enumerate(nets):
+        sx = x + 0.07 + j * pitch
+        band = bands[net[1]]
+        for k in range(count):
+            if band[0] <= first + k * 0.34 - 0.07 and first + k * 0.34 + 0.23 <= band[1]:
+                box(cell, "cont", sx, first + k * 0.34, sx + 0.16, first + k * 0.34 + 0.16)
+        box(cell, "m1", sx - 0.025, band[0], sx + 0.185, band[1])
+        cuts(cell, "via1", (sx - 0.015, band[0] + 0.05, sx + 0.175, band[1] - 0.05), 0.19, 0.29)
+        same = [segment for segment in segments if segment[0][1] == net[1]]
+        if same and same[-1][0] == net:
+            same[-1][2] = sx
+        else:
+            segments.append([net, sx, sx])
+
+    # straps, each broken where a strip of another net shares its band
+    for (name, side), left, right in segments:
+        pad = max(0.0, 0.6 - (right + 0.21 - left)) / 2
+        band = bands[side]
+        devices[name][side].append(box(cell, "m2", left - 0.025 - pad, band[0], right + 0.185 + pad, band[1]))
+
+    # implant of the PMOS
+    if kind == "p":
+        box(cell, "psd", x - 0.18, y - 0.85, x + width + 0.18, y + w + 0.3)
+    return dict(devices, active=active, ring=ring)
+
+
+def row_diode(cell, device):
+    """Diode finger of a matched row: drain and gate joined on Metal3 right of the gate.
+
+    Its straps cover one strip each, so the stacks are kept to 0.4 um.
+    Returns the Metal3 stacks on its drain and source, which the caller
+    carries on downward.
+    """
+    drain, source, gate = device["d"][0], device["s"][0], device["g"][0]
+    drain = stack(cell, (centre(drain)[0] - 0.2, drain[1], centre(drain)[0] + 0.2, drain[3]), "m2", "m3")
+    source = stack(cell, (centre(source)[0] - 0.2, source[1], centre(source)[0] + 0.2, source[3]), "m2", "m3")
+    box(cell, "m1", gate[0], gate[1], drain[2], gate[3])
+    stack(cell, (drain[0], gate[1] - 0.2, drain[2], gate[3]), "m1", "m3")
+    box(cell, "m3", drain[0], gate[1] - 0.2, drain[2], drain[3])
+    return drain, source
 
 
 def centre(rect):
@@ -465,25 +577,25 @@ def draw_lna(lib):
 HPF1 = dict(                   # finger w, l, fingers (um), resistor w, l (um)
     cc1=61.1,                  # XCC1 side
     mgb=(2.0, 1.0, 2),         # XMGB
-    rgb=(2.0, 15.12),          # XRGB rppd
+    rgb=(2.0, 27.42),          # XRGB rppd
     rg1=(1.0, 22.0),           # XRG1 rhigh
     mh1=(5.0, 0.13, 20),       # XMH1
-    md1=(6.86, 0.25, 1),       # XMD1
-    rd1=(2.0, 10.5),           # XRD1 rppd
+    md1=(6.86, 0.25, 1),       # XMD1, at the centre of the XMO1 row
+    rd1=(2.0, 10.61),          # XRD1 rppd
     rf1=(1.0, 77.0),           # XRF1 rppd
     cf1=40.0,                  # XCF1 side
-    mo1=(10.0, 0.25, 30),      # XMO1, two halves around XMD1
+    mo1=(6.86, 0.25, 44),      # XMO1, 22 fingers each side of XMD1
     ro1=(20.0, 2.19),          # XRO1 rppd
     unit=6.27,                 # C1 unit side
     sw=(2.0, 0.13, 4),         # C1 switch
     r1=(2.0, 6.04),            # XR1 rppd
     cz=38.5,                   # XCZ side
     rz=(2.0, 35.88),           # XRZ rppd
-    md2=(2.8, 0.25, 1),        # XMD2
-    rd2=(2.0, 17.9),           # XRD2 rppd
+    md2=(2.8, 0.25, 1),        # XMD2, at the centre of the XMO2 row
+    rd2=(2.0, 20.32),          # XRD2 rppd
     rf2=(1.0, 77.0),           # XRF2 rppd
     cf2=40.0,                  # XCF2 side
-    mo2=(8.365, 0.25, 11),     # XMO2, 92 um on the 5 nm grid, 6 and 5 fingers around XMD2
+    mo2=(2.8, 0.25, 37),       # XMO2, 18 and 19 fingers each side of XMD2
     ro2=(10.0, 2.5),           # XRO2 rppd
 )
 
@@ -580,39 +692,37 @@ def draw_hpf1(lib):
     stack(cell, (x_s1 - 0.82, y_s1 - 0.82, x_s1 + 0.82, y_s1 + 0.82), "m4", "tm1")
     top = y_s1 - 1.8
 
-    # H1 source mirror, XMD1 between the halves of XMO1, and H1 to the left
-    w, l, ng = size["md1"]
-    md1 = ringed(cell, x_s1 - (ng * (l + 0.38) + 5.3) / 2, top - w - 2.85, "p", w, l, ng, partial=True)
+    # H1 source mirror in one row with XMD1 at its centre, and H1 to the left
     w, l, ng = size["mo1"]
-    half = [ng // 2, ng - ng // 2]
-    mo1 = [ringed(cell, md1["ring"][0] - 2.5 - (half[0] * (l + 0.38) + 5.3), top - w - 2.85, "p", w, l, half[0],
-                  partial=True),
-           ringed(cell, md1["ring"][2] + 2.5, top - w - 2.85, "p", w, l, half[1], partial=True)]
+    mirror = matched_row(cell, x_s1, top - w - 2.85, "p", w, l, mirror_pattern(ng))
+    mo1, md1, ring1 = mirror["o"], mirror["d"], mirror["ring"]
     w, l, ng = size["mh1"]
-    mh1 = ringed(cell, mo1[0]["ring"][0] - 2.5 - (ng * (l + 0.38) + 5.3), top - w - 2.85, "p", w, l, ng,
+    mh1 = ringed(cell, ring1[0] - 2.5 - (ng * (l + 0.38) + 5.3), top - w - 2.85, "p", w, l, ng,
                  drain_up=False, partial=True)
     jumpers(cell, mh1["s"], mh1["ring"][3] - 0.5)
-    for device in mo1 + [md1]:
-        jumpers(cell, device["s"], device["ring"][1])
 
     # s1: H1 source and XMO1 drains
-    for strap in (mh1["s"], mo1[0]["d"], mo1[1]["d"]):
+    for strap in [mh1["s"]] + mo1["d"]:
         pad = strap_pad(cell, strap, high="m4")
         box(cell, "m4", pad[0], pad[1], pad[2], y_s1 + 0.4)
-    box(cell, "m4", centre(mh1["s"])[0] - 0.4, y_s1 - 0.4, centre(mo1[1]["d"])[0] + 0.4, y_s1 + 0.4)
+    box(cell, "m4", centre(mh1["s"])[0] - 0.4, y_s1 - 0.4, centre(mo1["d"][1])[0] + 0.4, y_s1 + 0.4)
 
-    # o1 on Metal2 along the ring feet, pg1 on Metal4 below it
-    y_o1 = mo1[0]["ring"][1]
-    o1 = box(cell, "m2", mo1[0]["ring"][0] + 0.5, y_o1, mo1[1]["ring"][2] - 0.5, y_o1 + 0.5)
-    y_pg = y_o1 - 1.5
-    pads = [gate_pad(cell, device, high="m4") for device in mo1]
+    # o1 on Metal2 under the ring, dropped from the source straps, pg1 on Metal4 below it
+    y_o1 = ring1[1] - 1.5
+    o1 = box(cell, "m2", mo1["s"][0][0], y_o1, mo1["s"][1][2], y_o1 + 1.0)
+    for strap in mo1["s"]:
+        for part in (1, 3, 5):
+            x = strap[0] + (strap[2] - strap[0]) * part / 6
+            box(cell, "m2", x - 0.5, y_o1, x + 0.5, strap[1])
+    y_pg = y_o1 - 1.0
+    pads = [gate_pad(cell, dict(g=gate, active=mirror["active"]), high="m4", right=k == 1)
+            for k, gate in enumerate(mo1["g"])]
     for pad in pads:
         box(cell, "m4", pad[0], y_pg - 0.4, pad[2], pad[3])
     pg1 = box(cell, "m4", pads[0][0], y_pg - 0.4, pads[1][2], y_pg + 0.4)
 
     # XMD1 diode, ibp_h1 and d1 leave downward on Metal3
-    tied = diode(cell, md1, gap=0.7)
-    d1 = stack(cell, (md1["ring"][2] - 1.3, md1["ring"][1], md1["ring"][2] - 0.5, md1["ring"][1] + 0.5), "m1", "m3")
+    tied, d1 = row_diode(cell, md1)
 
     # XCC1 left of the array, from x to the H1 gate
     side = size["cc1"]
@@ -626,23 +736,18 @@ def draw_hpf1(lib):
     box(cell, "m3", x_g1 - 0.4, g1[1], x_g1 + 0.4, tab[3])
     box(cell, "m3", x_g1 - 0.4, g1[1], g1[2], g1[3])
 
-    # N1 sink mirror under H1, XMD2 between the parts of XMO2
+    # N1 sink in one row under H1 with XMD2 at its centre
     top = y_pg - 1.5
-    w, l, ng = size["md2"]
-    x_mid = centre(mh1["ring"])[0] + 4.0
-    md2 = ringed(cell, x_mid - (ng * (l + 0.38) + 5.3) / 2, top - w - 2.85, "n", w, l, ng, partial=True)
     w, l, ng = size["mo2"]
-    part = [(ng + 1) // 2, ng // 2]
-    mo2 = [ringed(cell, md2["ring"][0] - 0.6 - (part[0] * (l + 0.38) + 5.3), top - w - 2.85, "n", w, l, part[0],
-                  partial=True),
-           ringed(cell, md2["ring"][2] + 0.6, top - w - 2.85, "n", w, l, part[1], partial=True)]
-    vss = mo2[0]["ring"]
+    x_mid = centre(mh1["ring"])[0] - 3.0
+    sink = matched_row(cell, x_mid, top - w - 2.85, "n", w, l, mirror_pattern(ng))
+    mo2, md2, vss = sink["o"], sink["d"], sink["ring"]
 
     # n1: H1 drain, XMO2 drains, R1 and the top plate of XCZ
     y_n1 = top + 0.9
     drain = strap_pad(cell, mh1["d"])
     box(cell, "m3", drain[0], y_n1 - 0.4, drain[2], drain[3])
-    pads = [strap_pad(cell, device["d"]) for device in mo2]
+    pads = [strap_pad(cell, strap) for strap in mo2["d"]]
     for pad in pads:
         box(cell, "m3", pad[0], pad[1], pad[2], y_n1 + 0.4)
     x_r1 = vss[0] - 5.0
@@ -665,7 +770,7 @@ def draw_hpf1(lib):
 
     # o2 on Metal4 under the sink, XRO2 below with its vss end up
     y_o2 = vss[1] - 1.4
-    pads = [strap_pad(cell, device["s"], high="m4") for device in mo2]
+    pads = [strap_pad(cell, strap, high="m4") for strap in mo2["s"]]
     for pad in pads:
         box(cell, "m4", pad[0], y_o2 - 0.4, pad[2], pad[3])
     w, l = size["ro2"]
@@ -676,9 +781,10 @@ def draw_hpf1(lib):
     box(cell, "m1", vss[0], ro2["b"][1], ro2["b"][0] + 0.5, ro2["b"][3])
     box(cell, "m1", vss[0], ro2["b"][1], vss[0] + 0.5, vss[1] + 0.5)
 
-    # ng1 on Metal2, XRF2 down from it and XCF2 below the sink
+    # ng1 on Metal2, XRF2 down from it, XRD2 and XCF2 below the sink
     y_ng = y_o2 - 1.0
-    pads = [gate_pad(cell, device, high="m2") for device in mo2]
+    pads = [gate_pad(cell, dict(g=gate, active=sink["active"]), high="m2", right=k == 1)
+            for k, gate in enumerate(mo2["g"])]
     for pad in pads:
         box(cell, "m2", pad[0], y_ng - 0.3, pad[2], pad[3])
     x_ng = vss[0] - 1.2
@@ -687,8 +793,11 @@ def draw_hpf1(lib):
     rf2 = resistor(cell, x_ng - 2.5, y_ng - 1.0 - l, "rppd", w, l)
     stack(cell, rf2["b"], "m1", "m2")
     box(cell, "m2", rf2["b"][0], rf2["b"][1], x_ng + 0.3, rf2["b"][3])
+    w, l = size["rd2"]
+    drain, source = row_diode(cell, md2)
+    rd2 = resistor(cell, source[2] - w, y_ng - 1.5 - l, "rppd", w, l)
     side = size["cf2"]
-    cf2 = cmim(cell, vss[0] + 3.0, ro2["a"][1] - 8.0 - side, side, side)
+    cf2 = cmim(cell, vss[0] + 3.0, rd2["a"][1] - 2.0 - side, side, side)
     corner = (x_ng - 0.82, cf2["top"][3] - 1.64, x_ng + 0.82, cf2["top"][3])
     box(cell, "tm1", corner[0], corner[1], cf2["top"][0] + 1.0, corner[3])
     stack(cell, corner, "m2", "tm1")
@@ -698,39 +807,34 @@ def draw_hpf1(lib):
     box(cell, "m5", vss[0], cf2["bottom"][3] - 1.0, cf2["bottom"][0] + 1.0, cf2["bottom"][3] + 1.5)
 
     # XMD2 diode, ibn_n1 to the foot of XRF2, d2 to XRD2
-    gate = diode(cell, md2)
     stack(cell, rf2["a"], "m1", "m3")
-    ibn = box(cell, "m3", gate[0], rf2["a"][1], gate[2], gate[1])
-    box(cell, "m3", rf2["a"][0], rf2["a"][1], gate[2], rf2["a"][3])
+    ibn = box(cell, "m3", drain[0], rf2["a"][1], drain[2], drain[3])
+    box(cell, "m3", rf2["a"][0], rf2["a"][1], drain[2], rf2["a"][3])
     label(cell, "m3", ibn, "ibn_n1")
-    source = md2["s"]
-    x_d2 = md2["active"][2] + 0.8
-    box(cell, "m2", source[0], source[1], x_d2 + 0.4, source[3])
-    pad = strap_pad(cell, (x_d2 - 0.4, source[1], x_d2 + 0.4, source[3]))
-    w, l = size["rd2"]
-    rd2 = resistor(cell, x_d2 - w / 2, cf2["bottom"][3] + 2.0, "rppd", w, l)
     stack(cell, rd2["b"], "m1", "m3")
-    box(cell, "m3", x_d2 - 0.4, rd2["b"][1], x_d2 + 0.4, pad[1])
+    box(cell, "m3", source[0], rd2["b"][1], source[2], source[3])
     stack(cell, rd2["a"], "m1", "m5")
     box(cell, "m5", rd2["a"][0], cf2["bottom"][3] - 1.0, rd2["a"][2], rd2["a"][3])
 
-    # o1 to XRO1, d1 to XRD1, both to vdd on Metal5 with XCF1
+    # o1 to XRO1 on a Metal2 plate, d1 to XRD1, both to vdd on Metal5 with XCF1 and the well
     w, l = size["ro1"]
-    ro1 = resistor(cell, mo1[0]["ring"][0] + 7.0, y_pg - 2.5 - l, "rppd", w, l)
-    for x in (ro1["b"][0], ro1["b"][2] - 0.8):
-        stack(cell, (x, ro1["b"][1], x + 0.8, ro1["b"][3]), "m1", "m2")
-        box(cell, "m2", x, ro1["b"][1], x + 0.8, o1[3])
+    ro1 = resistor(cell, ring1[0] + 4.7, y_pg - 2.5 - l, "rppd", w, l)
+    stack(cell, ro1["b"], "m1", "m2")
+    box(cell, "m2", ro1["b"][0], ro1["b"][1], ro1["b"][2], o1[3])
     w, l = size["rd1"]
-    rd1 = resistor(cell, d1[0], ro1["a"][1] - 3.0 - l, "rppd", w, l)
+    rd1 = resistor(cell, d1[2] - w, ro1["a"][1] - 3.0 - l, "rppd", w, l)
     stack(cell, rd1["b"], "m1", "m3")
-    box(cell, "m3", d1[0], rd1["b"][1], d1[0] + 0.8, d1[3])
+    box(cell, "m3", d1[0], rd1["b"][1], d1[2], d1[3])
     side = size["cf1"]
-    cf1 = cmim(cell, mo1[1]["ring"][0] + 6.0, rd1["a"][1] - 2.0 - side, side, side)
+    cf1 = cmim(cell, ring1[2] - 6.7, rd1["a"][1] - 2.0 - side, side, side)
     y_vdd = rd1["a"][1] - 1.5
     stack(cell, rd1["a"], "m1", "m5")
     box(cell, "m5", rd1["a"][0], y_vdd, rd1["a"][2], rd1["a"][3])
     stack(cell, (ro1["a"][0], ro1["a"][1], ro1["a"][0] + 0.8, ro1["a"][3]), "m1", "m5")
-    box(cell, "m5", ro1["a"][0], y_vdd, ro1["a"][0] + 0.8, ro1["a"][3])
+    box(cell, "m5", ro1["a"][0], y_vdd, ro1["a"][0] + 0.8, y_pg + 0.4)
+    stack(cell, (ring1[0], ring1[1], ring1[0] + 0.8, ring1[1] + 0.5), "m1", "m5")
+    box(cell, "m5", ring1[0], y_pg - 0.4, ring1[0] + 0.8, ring1[1] + 0.5)
+    box(cell, "m5", ring1[0], y_pg - 0.4, ro1["a"][0] + 0.8, y_pg + 0.4)
     vdd = box(cell, "m5", ro1["a"][0], y_vdd, cf1["bottom"][0] + 1.0, y_vdd + 1.0)
     label(cell, "m5", vdd, "vdd")
 
@@ -746,9 +850,8 @@ def draw_hpf1(lib):
     stack(cell, rf1["b"], "m1", "m4")
     box(cell, "m4", rf1["b"][0], rf1["b"][1], rf1["b"][2], y_pg)
     ibp = stack(cell, rf1["a"], "m1", "m3")
-    x_ibp = centre(tied)[0]
-    box(cell, "m3", x_ibp - 0.4, rf1["a"][1], x_ibp + 0.4, tied[3])
-    box(cell, "m3", x_ibp - 0.4, rf1["a"][1], rf1["a"][2], rf1["a"][3])
+    box(cell, "m3", tied[0], rf1["a"][1], tied[2], tied[3])
+    box(cell, "m3", tied[0], rf1["a"][1], rf1["a"][2], rf1["a"][3])
     label(cell, "m3", ibp, "ibp_h1")
 
     # XRZ to vss on Metal4 under XCZ

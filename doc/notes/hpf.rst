@@ -16,15 +16,18 @@ saturation margin is about the gate level plus its threshold less N1, so
 the gate level sets the margin at fast_hot, where the threshold is lowest
 and N1 highest. The gate cannot go much higher, because with hr_band high
 at slow_cold S1 then sits at 0.79 V and leaves 0.29 V for the source
-current. The source current comes from a PMOS mirror of ibp_h1 (1:43.75,
-300/0.25 um) whose drain is H1's source node S1 itself. Its gate is filtered to vdd (20 kohm and 2.4 pF) and it is
+current. The source current comes from a PMOS mirror of ibp_h1 (1:44,
+44 fingers of 6.86/0.25 um with both bulks on vdd, so that the pair shares
+one interdigitated row) whose drain is H1's source node S1 itself. Its gate is filtered to vdd (20 kohm and 2.4 pF) and it is
 degenerated at vdd by 32 ohm. The C1 array sits between S1 and vss: 31
 unit capacitors of 59 fF, each with its own 8/0.13 um NMOS switch at the
 vss end, the units of bit k switched by h1_b<k>. The fixed capacitance at
 S1 (source device drain and open switches, 0.31 pF) is the array's offset.
 
 N1 is R1 (820 ohm) to vss beside a series Cz (2.2 pF) and Rz (4.7 kohm),
-and an NMOS sink (mirror of ibn_n1, 1:32.8, 92/0.25 um with 72 ohm at vss)
+and an NMOS sink (mirror of ibn_n1, 37 fingers of 2.8/0.25 um with 72 ohm
+at vss, about 1:33 in current because the output runs at 0.2 V from drain
+to source against the diode's 0.5 V)
 that carries 0.75 of H1's current, so R1 drops 0.17 V (0.27 V with hr_band
 high) at tt. In band the network is 700 ohm beside N1's own capacitance.
 

@@ -14,9 +14,10 @@ build/gds/goshrx_hpf1.gds, one top cell each with the subcircuit's name.
 ``make layout-plot`` also writes the plots doc/layout_lna.png and
 doc/layout_hpf1.png. Each cell is one function driven by a size table at
 its head, in which the schematic's sizes are typed in. The script draws
-its own devices from the kit's layers (a MOS row with fingers, a tie ring
-or strip, an rsil, rppd or rhigh resistor and a cap_cmim), following the
-geometry of the kit's KLayout PCells, and places no PCell.
+its own devices from the kit's layers (a MOS row with fingers, a matched
+row that holds several devices and their dummies on one diffusion, a tie
+ring or strip, an rsil, rppd or rhigh resistor and a cap_cmim), following
+the geometry of the kit's KLayout PCells, and places no PCell.
 
 The metal levels are used in the same way throughout, so that crossings
 need no checking by hand:
@@ -66,11 +67,43 @@ lists its groups from the bottom up.
    * - XRHF, XRSH
      - above the header, hdd reaching them from XMHD on Metal3
 
-goshrx_hpf1 is 195 x 188 um (36,600 um²). The C1 array takes the upper
-right, XCC1 the upper left, and H1 with the source mirror sits in one row
-under the array, where the TopMetal1 spine of s1 comes down. The N1 sink
-lies under H1, and the resistors and the capacitors XCZ, XCF1 and XCF2
-fill the lower half.
+goshrx_hpf1 is 195 x 180 um (35,100 um² by its bounding box). The table
+lists its groups from the top down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Placement
+   * - C1 array
+     - upper right, the core of 4 x 8 units in a ring of dummy units, the
+       bit lines in the bands between the rows and the bit buses on Metal4
+       at the left
+   * - XCC1
+     - upper left, x on its top plate and g1 tapped at its right edge
+   * - XMGB, XRGB, XRG1
+     - under XCC1 at the left edge, XRGB running straight down from the
+       XMGB ring and XRG1 lying horizontally under XCC1
+   * - XMH1
+     - in its own ring on s1, left of the H1 source mirror
+   * - XMO1, XMD1
+     - one row of 49 fingers in an ntap ring on vdd, centred under the
+       TopMetal1 spine of s1 (section 3). s1 runs on Metal4 above the
+       ring, o1 on Metal2 below it and pg1 on Metal4 under o1
+   * - XRO1, XRD1, XRF1, XCF1
+     - under the mirror, XRO1 with a Metal2 plate of o1 across its
+       20 um, XRD1 below it, XRF1 down the right and XCF1 at the lower
+       right. vdd joins them and the mirror's ring on Metal5
+   * - XMO2, XMD2
+     - one row of 43 fingers in a ptap ring under XMH1, n1 on Metal3
+       above the ring, o2 on Metal4 and ng1 on Metal2 below it
+   * - XR1, XCZ, XRZ
+     - left of the sink, XR1 beside its ring and XCZ with XRZ further
+       left
+   * - XRO2, XRD2, XRF2, XCF2
+     - under the sink, XRO2 and XRD2 side by side, XRF2 down the left
+       and XCF2 at the bottom
 
 3. Matching
 -----------
@@ -86,12 +119,54 @@ are shorted and tied to the nearest substrate tie.
 
 The inverter's NMOS and PMOS cannot share an active, so they are placed
 symmetric about the X straps instead of interleaved. XMHD sits alone at
-the centre of the header array. In the H1 source mirror the two halves of
-XMO1 flank XMD1, and in the N1 sink the parts of XMO2 (6 and 5 fingers)
-flank XMD2. Neither pair can be interdigitated as the netlist stands. The
-bodies of XMD1 and XMO1 are their own sources (d1 and o1), so they need
-separate wells, and the finger widths differ (6.86 against 10 um, and 2.8
-against 8.36 um).
+the centre of the header array.
+
+Each mirror of goshrx_hpf1 is one row of equal fingers on one continuous
+diffusion. The diode's finger is at the centre of the row and the
+output's fingers are split evenly about it, so that both devices share
+one centroid. XMD1 and XMO1 have their bulk on vdd and share one ntap
+ring on vdd, and XMD2 and XMO2 share one ptap ring on vss. The table
+gives the rows from left to right, with o for an output finger, d for the
+diode's finger and x for a dummy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 40 20
+
+   * - Row
+     - Finger w/l (um)
+     - Order
+     - Centroids apart
+   * - XMO1, XMD1
+     - 6.86/0.25
+     - x, 22 o, x, d, x, 22 o, x
+     - 0
+   * - XMO2, XMD2
+     - 2.8/0.25
+     - x, 18 o, 2 x, d, x, 19 o, x
+     - 0.03 um
+
+Neighbouring fingers share their source and drain strips, so the diode's
+source (d1, d2) and drain (ibp_h1, ibn_n1) are parted from the output's
+source (o1, o2) by a dummy on each side rather than by a break in the
+diffusion. The diode's finger then sees the same diffusion on both sides
+as the output's fingers. The dummies at the row ends repeat the net of
+the last strip, which is o1 or o2, and n1 at the right end of the odd
+XMO2 row. Every dummy has its gate on the ring's rail and is contacted
+into the ring above the row. The smaller part of XMO2 has a second dummy
+beside XMD2, which keeps the two centroids within 0.05 um. LVS does not
+drop a dummy whose source and drain are shorted while its gate is on the
+rail, so the schematic lists every dummy (XDUM1_0 to XDUM1_2 and XDUM2_0
+to XDUM2_3).
+
+The output's source is strapped on Metal2 over the lower half of the row
+and its drain over the upper half, and each strap is broken where the
+diode's strip shares its half. The diode's drain and gate are joined on
+Metal3 beside its finger, and its source and drain leave downward on
+Metal3. Each pair is degenerated in the ratio of its fingers (XRD1 is 44
+times XRO1 and XRD2 is 37 times XRO2). The o1 net reaches XRO1 through a
+Metal2 plate across the resistor's full width, because wiring in series
+with the 32 ohm of XRO1 shifts the ratio.
 
 4. Parasitics and results
 -------------------------
@@ -120,7 +195,7 @@ the bit lines (goshrx_hpf1).
      - goshrx_hpf1
    * - CELL.wiring_fF
      - 3071
-     - 811
+     - 836
    * - x
      - 14.1
      - 12.8
@@ -129,15 +204,15 @@ the bit lines (goshrx_hpf1).
      -
    * - n1
      -
-     - 23.3
+     - 26.3
    * - s1
      -
-     - 87.4
+     - 88.0
    * - g1
      -
-     - 49.4
+     - 49.5
 
-Of the 87 fF on s1, 31 fF goes to vss and 28 fF to the 31 switch nodes
+Of the 88 fF on s1, 30 fF goes to vss and 28 fF to the 31 switch nodes
 (0.7 to 1.3 fF each, beside each unit's 59 fF). Both add to the array's
 offset.
 
@@ -162,9 +237,9 @@ and 0.53 pF on X. The hpass bench is H1 at code 8 with hr_band high bias.
      - -15.25, -14.85
      - -12.13, -11.87
    * - hpass.h1_lead_deg
-     - 51.60, 51.29
-     - 47.03, 47.13
-     - 52.90, 52.70
+     - 51.16, 50.86
+     - 41.20, 41.84
+     - 52.97, 52.66
 
 The table gives the top-level benches at tt with goshrx_lna extracted and
 every other block schematic, against the whole schematic.
@@ -187,10 +262,10 @@ every other block schematic, against the whole schematic.
      - -11.55
    * - psrr.vdd_gain_db
      - -13.85
-     - -13.64
+     - -13.44
    * - stab.pm_deg
-     - 85.94
-     - 87.14
+     - 85.78
+     - 87.00
 
 5. Design failures
 ------------------
@@ -231,13 +306,25 @@ Overlapping Via1
   drops' vias, and the merged cuts failed V1.a and V1.b. The drops alone
   now join the bar to the rings.
 
+Dummies counted by LVS
+  The first matched rows ended in dummies whose source and drain were
+  shorted and whose gate was on the rail, on the expectation that LVS
+  drops them. It counted them as extra devices. The dummies are now in
+  the schematic, which also let the dummies beside each diode part two
+  nets on one diffusion.
+
+XRO1 into XRF1
+  When the mirror row became one diffusion, its ring shrank, and XRO1,
+  placed from the ring's left edge, ran into the top end of XRF1. The two
+  ends merged o1 with pg1 and failed Sal.e, CntB.a1 and Rppd.c. XRO1 and
+  XCF1 are now placed so that 1.7 um is left between the resistors.
+
 6. Kit traps
 ------------
 
 Every finger is at least 2 um wide, so the PCells' contact trap below
-0.3 um does not arise. XMO2's 92 um in 11 fingers is drawn at 8.365 um a
-finger to stay on the 5 nm grid (92.015 um, within the 1 % that LVS
-allows). The ntap rings carry no nBuLay, so NBL.a does not apply to them.
-Resistors use square contacts (no ContBar) and are drawn straight, and
+0.3 um does not arise. The ntap rings carry no nBuLay, so NBL.a does not
+apply to them. Resistors use square contacts (no ContBar) and are drawn
+straight (XRGB too, at 27.42 um), so no bend correction applies, and
 rppd and rhigh carry EXTBlock, rhigh with both nSD and pSD. The
 capacitors have no guard ring, so each one extracts as a cap_cmim.
