@@ -71,9 +71,9 @@ sim:
 # each block's shortest bench at the crossed corners, outside CI; the
 # design notes record the results
 CROSSED := ss_hot_low,ff_cold_low,ff_hot_low,ss_passive_bcs,ff_passive_wcs
-crossed: deps layout
-	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass trim range \
-	  --corner $(CROSSED) --out build/crossed
+crossed: deps extract
+	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass model trim \
+	  --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 clean:
 	rm -rf build

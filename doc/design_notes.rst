@@ -61,6 +61,34 @@ The failures below were met while the blocks were put together.
        neighbour figures are printed beside them (case 18 of the design
        review, signoff/pending).
 
+   * - In the first clean-clone run with goshrx_lna extracted, start,
+       stab and func_full gave no value: ngspice had not finished after
+       signoff's 30 minutes.
+     - Magic writes every finger as its own instance, so the LNA's 12
+       devices became 932 and each PSP evaluation was repeated per finger.
+     - tools/merge_fingers.py writes each group of parallel, identical
+       fingers as one device with m (``make extract``), and the cells'
+       extracted key points at that netlist, which keeps all of Magic's
+       capacitance. The start bench takes 38 s at tt, with the same ac
+       figures to four digits.
+   * - A C2 bit with one unit too few stopped the model bench with a
+       reader error, which a fault run counts as a crash and not a catch.
+     - The cell reader required exactly 2^k units in bit k.
+     - The reader counts the units it finds. The model bench measures each
+       bit's capacitance alone and judges the array's step error
+       (array_steps row).
+   * - The N1 sink lost 7 to 11 % of its current when its 11 fingers of
+       8.4 um became 33 of 2.8 um, the diode's own width.
+     - XMO2 runs at about 0.2 V from drain to source against the diode's
+       0.5 V, which the wider fingers had made up for.
+     - 37 fingers, so that the current is within 2.2 % at the three
+       corners (notes/layout.rst).
+   * - LVS counted the mirror rows' end dummies as extra devices.
+     - A dummy whose gate is on a rail and whose source and drain are on a
+       signal net is compared, not dropped.
+     - The dummies are in the schematic of goshrx_hpf1, each with its
+       purpose beside it.
+
 3. Open design points
 ---------------------
 
@@ -82,9 +110,164 @@ release unless a bench is named.
        rises (sub_in_off_ma and sub_in_on_ma), so g_sub still shifts with
        the mode
    * - Trim range at fast_hot, 0.5 GHz
-     - both arrays at code 31 (trim bench)
+     - H1 at code 31 and H2 at 26 (trim bench at fast_hot)
    * - H1 saturation margin at fast_hot
-     - 48 mV (trim bench, h1_headroom_v)
+     - 124 mV (trim bench, h1_headroom_v). A trim run with the mismatch
+       samples moved to fast_hot, which the locked rows do not ask for,
+       gave 98 mV on sample 3
+   * - Supply gain at slow transistors, 1.08 V and 85 C
+     - -6.0 dB against the -3 dB limit (psrr bench, kept as the
+       supply_gain_slow_hot row)
    * - LNA header output conductance
      - 0.41 to 0.83 mS at its operating point against a 0.35 mS target
        (notes/lna.rst), with the supply row still met by 8 dB
+
+4. Crossed corners
+------------------
+
+Each block's shortest bench ran once, outside CI, at the crossings that
+the specification's ranges allow (``make crossed``, which runs ref, start,
+ac, psrr, stab, hpass, model and trim from signoff/extra/crossed.toml
+without mismatch, goshrx_lna and goshrx_hpf1 extracted). The corners are
+ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_cold_low (ff, -20 C,
+1.08 V, passives bcs), ff_hot_low (ff, 85 C, 1.08 V, passives bcs),
+ss_passive_bcs (ss, -20 C, 1.08 V, passives bcs) and ff_passive_wcs (ff,
+85 C, 1.32 V, passives wcs). The table gives the worst crossing of each
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 22 38
+
+   * - Row
+     - Limit
+     - Worst crossing
+     - Outcome
+   * - gain
+     - at least 10 dB
+     - 13.45 dB, ff_cold_low
+     - met
+   * - s11_off, s11_on
+     - at most -8 dB
+     - -9.35 and -9.55 dB, ff_passive_wcs
+     - met
+   * - noise_figure
+     - at most 5 dB
+     - 4.01 dB, ff_hot_low
+     - met
+   * - supply_gain
+     - at most -3 dB
+     - -6.01 dB, ss_hot_low
+     - met, stretch of -10 dB missed; kept as the row supply_gain_slow_hot
+       (slow_cold at 85 C)
+   * - reference_line
+     - at most 5 %
+     - 1.13 %, ss_passive_bcs
+     - met
+   * - stability
+     - at least 45 deg
+     - 83.0 deg, ss_passive_bcs
+     - met
+   * - startup
+     - at most 20 us
+     - 6.41 us, ss_hot_low
+     - met
+   * - h1_highpass
+     - at least 30 deg
+     - 40.1 deg, ss_hot_low
+     - met
+   * - rejection_0g5, _1g0, _1g6
+     - at least 15 dB
+     - 23.3, 27.5 and 20.3 dB (ff_passive_wcs, ss_passive_bcs,
+       ff_passive_wcs)
+     - met
+   * - wanted_loss rows
+     - at most 3 dB
+     - 2.79 dB at 1.6 GHz, ff_passive_wcs
+     - met
+   * - h1_headroom
+     - at least 0.1 V
+     - 0.116 V, ff_passive_wcs
+     - met
+   * - model_agreement, array_steps
+     - at most 1 dB, 0.5 LSB
+     - 0.23 dB, ss_passive_bcs, and under 0.001 LSB
+     - met
+   * - model_miss rows
+     - at most 1 LSB
+     - 2 LSB at 0.5 and 1.0 GHz, ff_cold_low and ff_passive_wcs
+     - missed, as at the locked corners (signoff/pending)
+
+No block stopped working at a crossing, and no binding row was missed.
+
+5. Schematic and extracted core
+-------------------------------
+
+The table compares the main figures at tt with every block on its
+schematic and with goshrx_lna and goshrx_hpf1 extracted (capacitance
+only, parallel fingers merged). Both columns come from single-bench runs
+at tt of this release (``signoff sim signoff/goshrx.toml BENCH --corner
+tt``, with ``--schematic`` for the first column and without mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Change
+   * - gain (dB)
+     - 14.95
+     - 14.42
+     - -0.53
+   * - s11_off, s11_on (dB)
+     - -11.65, -11.93
+     - -11.46, -11.68
+     - +0.19, +0.25
+   * - noise_figure (dB)
+     - 3.77
+     - 3.92
+     - +0.15
+   * - supply_gain (dB)
+     - -13.85
+     - -13.39
+     - +0.46
+   * - stability (deg)
+     - 85.8
+     - 86.7
+     - +0.9
+   * - startup (us)
+     - 4.28
+     - 4.29
+     - +0.01
+   * - power (mW)
+     - 9.02
+     - 9.02
+     - 0.00
+   * - h1_highpass (deg)
+     - 51.2
+     - 50.9
+     - -0.3
+   * - rejection_0g5, _1g0, _1g6 (dB)
+     - 41.8, 37.5, 26.4
+     - 40.0, 48.2, 24.7
+     - -1.8, +10.7, -1.7
+   * - wanted_loss_0g5, _1g0, _1g6 (dB)
+     - -0.05, 1.28, 1.15
+     - -0.62, 1.61, 1.46
+     - -0.57, +0.33, +0.31
+   * - function_gain, function_rejection (dB)
+     - 16.98, 34.7
+     - 16.45, 41.2
+     - -0.53, +6.5
+   * - model_agreement (dB)
+     - 0.16
+     - 0.13
+     - -0.03
+
+Magic finds 3.1 pF of wiring capacitance in goshrx_lna, 14 fF of it at X,
+and 13 fF at X in goshrx_hpf1. The gain and noise changes were not split
+further between the nets. The rejection at a null
+moves by several dB with any small change of the H path, so its change
+says little beyond that both stay far above 15 dB.

@@ -193,21 +193,19 @@ and the LNA loop holds 89 degrees of margin with the port removed).
        (fast_hot 15.1 dB and tt mismatch samples 15.2 to 16.9 dB in the
        sign-off run, and one fast_hot draw 14.8 dB in the review run), between the three sampled wanted
        frequencies.
-     - still open
-     - Lowering the hr_band threshold to about 0.8 GHz, with the wanted
-       loss at tt rechecked, is proposed and not yet taken.
-     - trim.ring_rej_0g9_db, printed at every corner and sample
+     - fixed
+     - The hr_band split was lowered to 0.8 GHz (case 27), so 0.9 GHz is
+       trimmed in the high band (32.3 dB at tt, range bench).
+     - grid.grid_min_db (range_grid) and range.edge_min_db (range_edges)
    * - 18
      - The trim bench printed a hill climb's best pair, up to 12 LSB from
        the model's pair, while the rows define the best of that pair and
        its one-LSB neighbours (review run, tt sample 5 at 0.5 GHz: 16.8 dB by
        the row's definition against 35.0 dB printed).
-     - still open
-     - The model is now fitted in the same run, and the row's own figure
-       is printed beside each row (ring_rej_*). The rows still take the
-       climb, because on one mismatch sample at 1.0 GHz every neighbour of
-       the model's pair loses more than 3 dB of wanted gain.
-     - signoff/pending (trim_search), trim.ring_rej_*
+     - fixed
+     - The rows take the ring's best, and the wanted loss is judged by its
+       own rows (case 21).
+     - trim.rej_* and trim.loss_*
    * - 19
      - The model took g_sub with rejection off, but the SUB NMOS current
        rises with hr_en, so g_sub rises by 0.5 to 1.6 dB and the model's
@@ -222,3 +220,89 @@ and the LNA loop holds 89 degrees of margin with the port removed).
      - fixed
      - Notes brought to the sign-off run and the review's g_sub runs.
      - notes/lna.rst
+
+4. Review of the trim and range
+-------------------------------
+
+The first cut was read again against the rows' own definitions, with the
+netlists, the decks and the logs of a clean-clone sign-off run and a sweep
+of the trim bench's ring over f1 at tt. The table gives the points found,
+each with the figures of that run, the fix and the row that now covers it.
+The figures after each fix are from single-bench runs at each corner with
+goshrx_lna and goshrx_hpf1 extracted (``make sim``, one bench and one corner
+a run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 21
+     - The rejection rows printed a transistor-level climb of up to 40
+       pairs, ending up to 12 LSB from the model's pair, while the rows
+       take the best of that pair and its one-LSB neighbours. By that
+       definition the worst figure was 21.2 dB (tt sample 5, 0.5 GHz), and
+       tt sample 4 printed nothing at 1.0 GHz. The model's pair lay 4 to
+       9 LSB of H2 from the transistors' optimum at 1.0 GHz.
+     - partly open
+     - The rows take exactly the ring's best, with the wanted loss printed
+       beside it and judged by its own rows. The model is fitted in the
+       same run to the H path in place (OUT shorted, rejection on), with a
+       weight for each bit of both arrays, fixed capacitance and
+       conductance at S1 and N1. The model's pair now lies 0 to 2 LSB
+       from the climb's end at the three corners, and 3 LSB on tt sample 1
+       at 1.0 GHz, where the climb reaches 44.7 dB against the ring's
+       37.1 dB.
+     - trim.rej_*, trim.loss_* (wanted_loss rows), trim.model_miss_lsb_*
+       (model_miss rows, listed in signoff/pending)
+   * - 22
+     - The arrays ran into their end stops: H2 at 0 at 1.6 GHz at every
+       corner, both arrays at 31 at 0.5 GHz fast_hot, and 15.9 dB at
+       0.4 GHz at tt with H2 at 31.
+     - partly open
+     - Three arrangements were scored over the band (reach notes,
+       section 6.2), and the band split moved from 0.9 to 0.8 GHz (case
+       27). The ring's rejection on the 0.1 GHz grid at tt is at least
+       15.04 dB (0.8 GHz, low band). The codes still reach a stop within
+       each band, and the fast_hot edge is 14.81 dB (0.8 GHz, low band).
+     - grid.grid_min_db (range_grid), range.edge_min_db (range_edges)
+       and range.code_margin_lsb (code_margin), the last two listed in
+       signoff/pending
+   * - 23
+     - H1's saturation margin was 48 mV at fast_hot.
+     - fixed
+     - XRGB raised from 2 to 3.6 kohm, so that H1's gate sits 144 mV
+       above vss. The margin is 0.248 V at tt, 0.364 V at slow_cold and
+       0.124 V at fast_hot, and at least 0.219 V on the tt samples.
+     - trim.h1_headroom_v (h1_headroom rows)
+   * - 24
+     - The stability figure read the crossing near 0.5 MHz that the
+       off-chip DC block makes, and left out the LNA loop with the port
+       removed and the SUB's self-biasing loop.
+     - fixed
+     - The stab bench breaks each of the three loops and prints its
+       margin. The figure is the worst: 86.7 degrees at tt, 82.7 at
+       slow_cold and 89.3 at fast_hot.
+     - stab.pm_lna_port_deg, pm_lna_open_deg, pm_sub_deg (stability)
+   * - 25
+     - func_full wrote its tone PWL with six-digit time stamps from 21 us
+       on, which resolve 10 ps against a 5 ps sample, so the source was a
+       staircase.
+     - fixed
+     - The PWL starts at zero and is delayed by td, so every stamp is
+       exact. The deck as written was read back (5 ps stamps, td =
+       21 us). function_tt_gain is 16.4 dB and function_tt_rejection
+       35.5 dB at tt.
+     - func_full (function_tt rows)
+   * - 26
+     - The two H cells were written by a schematic writer, which the
+       model also imported for its sizes.
+     - fixed
+     - goshrx_hpf1 and goshrx_hpf2 are hand-written netlists with the
+       reason for each size beside the device. The model reads the cells
+       by their connections, so it also reads an extracted netlist.
+     - model bench (model_agreement, array_steps)

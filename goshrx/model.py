@@ -20,7 +20,7 @@ T0 = 290.0
 BITS = 5
 CODES = 2 ** BITS
 LOSS_LIMIT_DB = 3.0
-BAND_SPLIT_HZ = 0.9e9
+BAND_SPLIT_HZ = 0.8e9      # low band's null falls to 14 dB at 0.9 GHz (tt)
 NOISE_GAMMA = 1.0
 
 

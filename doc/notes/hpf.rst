@@ -296,7 +296,7 @@ pair and the climb's end is printed as model_miss_lsb and must be at most
 one LSB, which shows that the ring holds the transistors' null.
 
 The range bench (benches/range.py) runs the rings at f1 = 0.4 and
-2.0 GHz, at the band threshold (0.9 GHz) in both bands and at 0.5, 1.0 and
+2.0 GHz, at the band threshold (0.8 GHz) in both bands and at 0.5, 1.0 and
 1.6 GHz at every corner, and at every f1 from 0.4 to 2.0 GHz in 0.1 GHz
 steps at tt. It prints the worst rejection on the grid and at the edges
 and thresholds, and the code margin, the distance of the chosen codes from
