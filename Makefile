@@ -39,7 +39,7 @@ layout-plot: deps
 	$(PYTHON) layout/goshrx_core.py --png doc
 
 # main job: the function bench at the typical corner
-run: deps
+run: deps extract
 	$(SIGNOFF) sim signoff/goshrx.toml func --corner tt
 
 # tests: unit tests, then every sign-off configuration whole
@@ -56,23 +56,23 @@ signoff: all
 	@echo "== signoff/pending"; cat signoff/pending
 
 # generated design files: model parameters, datasheet curves
-fit: deps
+fit: deps extract
 	$(PYTHON) tools/fit_model.py
 
-plots: deps
+plots: deps extract
 	$(PYTHON) tools/plot_datasheet.py
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
 BENCH  ?= ac
 CORNER ?= tt
-sim:
+sim: deps extract
 	$(SIGNOFF) sim signoff/goshrx.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossed corners, outside CI; the
 # design notes record the results
 CROSSED := ss_hot_low,ff_cold_low,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 crossed: deps extract
-	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass model trim \
+	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass model trim range \
 	  --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 clean:

@@ -7,27 +7,58 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from goshrx import measure, spice, trimsearch  # noqa: E402
+from goshrx import measure, model, modelfit, spice, trimsearch  # noqa: E402
 from goshrx.fixture import fixture, reference_check  # noqa: E402
 
 POINTS = [("0g5", 0.5e9, 0), ("1g0", 1.0e9, 1), ("1g6", 1.6e9, 1)]
 NOISE_HZ = 0.8e9
-NOISE_BAND = 0
+NOISE_BAND = model.band_for(NOISE_HZ)
 NOISE_FILE = "trim_noise.txt"
 
-# noise groups, by instance path below xdut.xcore
+# noise groups of goshrx_hpf1, by the nets each device touches, so that
+# an extracted netlist with Magic's instance names sorts the same way
+HPF1_ROLES = [
+    ("h1_source", {"o1", "d1", "pg1", "ibp_h1"}),
+    ("n1_sink",   {"o2", "d2", "ng1", "ibn_n1"}),
+]
+HPF1_LOADS = [
+    ("r1", {"n1", "vss"}),
+    ("rz", {"nz", "vss"}),
+]
+
+# noise groups of the other blocks, by instance path below xdut.xcore
 GROUPS = [
-    ("h1_source", r"xhpf1\.x(mo1|ro1|md1|rd1|rf1|cf1)\."),
-    ("n1_sink",   r"xhpf1\.x(mo2|ro2|md2|rd2|rf2|cf2)\."),
-    ("r1",        r"xhpf1\.xr1\."),
-    ("rz",        r"xhpf1\.xrz\."),
-    ("h1",        r"xhpf1\."),
     ("h2_sink",   r"xhpf2\.x(mo1|ro1|md1|rd1|rf1|cf1)\."),
     ("h2",        r"xhpf2\."),
     ("lna",       r"xlna\."),
     ("sub",       r"xsub\."),
     ("bias",      r"xbias\."),
 ]
+LABELS = [label for label, _ in HPF1_ROLES + HPF1_LOADS] + ["h1"] + [label for label, _ in GROUPS]
+
+
+def hpf1_role(instance, cell):
+    """Noise group of one goshrx_hpf1 instance, from its connections."""
+    nodes, device, _, _ = cell[instance]
+    for label, nets in HPF1_ROLES:
+        if nets & set(nodes):
+            return label
+    for label, nets in HPF1_LOADS:
+        if device.startswith("rppd") and set(nodes) == nets:
+            return label
+    return "h1"
+
+
+def group_of(name, hpf1):
+    match = re.search(r"xcore\.xhpf1\.([^.]+)\.", name)
+    if match:
+        if match.group(1) not in hpf1:
+            raise spice.SpiceError(f"trim_noise: {match.group(1)} is not an instance of goshrx_hpf1")
+        return hpf1_role(match.group(1), hpf1)
+    for label, pattern in GROUPS:
+        if re.search(r"xcore\." + pattern, name):
+            return label
+    return None
 
 
 def noise_deck(h1, h2, vdd):
@@ -69,12 +100,15 @@ def noise_figure(h1, h2, env):
     if total is None or not devices:
         raise spice.SpiceError("trim_noise: no output noise in the noise plot")
 
-    shares = {label: 0.0 for label, _ in GROUPS}
+    _, hpf1 = modelfit.read_cell(env["netlist"], "goshrx_hpf1")
+    shares = {label: 0.0 for label in LABELS}
     for name, power in devices.items():
-        for label, pattern in GROUPS:
-            if re.search(r"xcore\." + pattern, name):
-                shares[label] += power
-                break
+        label = group_of(name, hpf1)
+        if label is not None:
+            shares[label] += power
+    empty = [label for label, _ in HPF1_ROLES + HPF1_LOADS if shares[label] == 0.0]
+    if empty:
+        raise spice.SpiceError(f"trim_noise: no device noise found for {', '.join(empty)}")
     return measure.noise_figure_db(total, abs(gain)), {k: 100 * v / total for k, v in shares.items()}
 
 

@@ -127,8 +127,9 @@ release unless a bench is named.
 
 Each block's shortest bench ran once, outside CI, at the crossings that
 the specification's ranges allow (``make crossed``, which runs ref, start,
-ac, psrr, stab, hpass, model and trim from signoff/extra/crossed.toml
-without mismatch, goshrx_lna and goshrx_hpf1 extracted). The corners are
+ac, psrr, stab, hpass, model, trim and range from signoff/extra/crossed.toml
+without mismatch, goshrx_lna and goshrx_hpf1 extracted; range ran in a
+second call of the same command). The corners are
 ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_cold_low (ff, -20 C,
 1.08 V, passives bcs), ff_hot_low (ff, 85 C, 1.08 V, passives bcs),
 ss_passive_bcs (ss, -20 C, 1.08 V, passives bcs) and ff_passive_wcs (ff,
@@ -197,8 +198,14 @@ row.
      - at most 1 LSB
      - 2 LSB at 0.5 and 1.0 GHz, ff_cold_low and ff_passive_wcs
      - missed, as at the locked corners (signoff/pending)
+   * - range_edges, code_margin
+     - at least 15 dB, 2 LSB
+     - 13.33 dB at 0.9 GHz in the low band, ff_hot_low (13.3 to 14.5 dB
+       over the five), and 0 LSB at every crossing
+     - missed, as at the locked corners (signoff/pending)
 
-No block stopped working at a crossing, and no binding row was missed.
+No block stopped working at a crossing, and no binding row of the
+specification was missed.
 
 5. Schematic and extracted core
 -------------------------------

@@ -193,10 +193,12 @@ and the LNA loop holds 89 degrees of margin with the port removed).
        (fast_hot 15.1 dB and tt mismatch samples 15.2 to 16.9 dB in the
        sign-off run, and one fast_hot draw 14.8 dB in the review run), between the three sampled wanted
        frequencies.
-     - fixed
-     - The hr_band split was lowered to 0.8 GHz (case 27), so 0.9 GHz is
-       trimmed in the high band (32.3 dB at tt, range bench).
-     - grid.grid_min_db (range_grid) and range.edge_min_db (range_edges)
+     - still open
+     - Lowering the hr_band split to 0.8 GHz was tried and rejected at
+       review (case 27). With goshrx_hpf1 extracted the low band gives
+       14.1 dB at 0.9 GHz at tt.
+     - grid.grid_min_db (range_grid) and range.edge_min_db (range_edges),
+       listed in signoff/pending
    * - 18
      - The trim bench printed a hill climb's best pair, up to 12 LSB from
        the model's pair, while the rows define the best of that pair and
@@ -265,12 +267,12 @@ a run).
        0.4 GHz at tt with H2 at 31.
      - partly open
      - Three arrangements were scored over the band (reach notes,
-       section 6.2), and the band split moved from 0.9 to 0.8 GHz (case
-       27). The ring's rejection on the 0.1 GHz grid at tt is at least
-       15.04 dB (0.8 GHz, low band). The codes still reach a stop within
-       each band, and the fast_hot edge is 14.81 dB (0.8 GHz, low band).
+       section 6.2), and a lower band split was tried (case 27). None
+       keeps the codes off the stops. The ring's worst rejection is
+       14.1 dB on the 0.1 GHz grid at tt (0.9 GHz, low band), and the
+       range bench prints the edges and the split at every corner.
      - grid.grid_min_db (range_grid), range.edge_min_db (range_edges)
-       and range.code_margin_lsb (code_margin), the last two listed in
+       and range.code_margin_lsb (code_margin), all three listed in
        signoff/pending
    * - 23
      - H1's saturation margin was 48 mV at fast_hot.
@@ -306,3 +308,76 @@ a run).
        reason for each size beside the device. The model reads the cells
        by their connections, so it also reads an extracted netlist.
      - model bench (model_agreement, array_steps)
+
+5. Review of a lower band split
+-------------------------------
+
+Lowering the hr_band split from 0.9 to 0.8 GHz was proposed to lift the low
+band's upper edge (case 17), and was reviewed before it was taken by a
+reviewer who had no part in it. The reviewer worked the cases below at
+transistor level with goshrx_lna and goshrx_hpf1 extracted, in trim, range
+and two-tone runs at the three corners with five mismatch samples at each,
+on a copy of the project with the benches' frequency lists widened. The
+change was not taken, and the split stays at 0.9 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - At 0.8 GHz the product still trims in the low band, which gives
+       15.04 dB at tt and slow_cold and 14.81 dB at fast_hot, and under
+       15 dB on 11 of 18 mismatch draws (worst 14.00 dB, slow_cold sample
+       1). The two-tone transient at 0.8 GHz, fast_hot, gives 14.40 dB.
+       No split value closes the low band's top edge on the present sizes.
+     - high
+     - Change not taken. The low band needs more reach at its top edge,
+       for example a third band state or a higher low-band loop gain.
+     - range_grid, range_edges (signoff/pending)
+   * - 28
+     - In the high band the noise figure at 0.8 GHz is 9.8 dB at tt, 7.9 dB
+       at slow_cold and 7.6 dB at fast_hot (up to 10.0 dB on the samples),
+       with H1 giving 79 % of the output noise, against 3.7 to 4.1 dB in
+       the low band. Lowering the split moves every f1 just above it into
+       that noise.
+     - high
+     - Change not taken. The noise figure bench now takes the band that
+       band_for gives at 0.8 GHz, so the row follows any later split.
+     - trim.nf_0g8_db (noise_figure)
+   * - 29
+     - At the split in the high band the rejection-on gain falls 3.4 to
+       4.9 dB from the low band's, while the loss figure, taken against
+       the high band's own rejection-off gain, counts 2.2 dB at most.
+     - medium
+     - Left for the next pass of the H path: the wanted-loss rows are
+       judged at 0.5, 1.0 and 1.6 GHz, away from the split.
+     - trim.loss_* at those frequencies
+   * - 30
+     - Near 0.8 GHz in the high band H2 sits at its top stop at fast_hot
+       on the nominal run and all five samples (22.9 dB nominal), so a
+       search can move H2 one way only. The code-margin row does not read
+       the split.
+     - medium
+     - Change not taken. The code margin stays unmet on its own figures.
+     - code_margin (signoff/pending)
+   * - 31
+     - The function benches wrote hr_band high for f1 = 1.0 GHz as a
+       constant, and the fit's high band started at a written 0.9 GHz,
+       so neither followed the split.
+     - low
+     - Both now take the split from the model (band_for and
+       BAND_SPLIT_HZ).
+     - func, func_full, model
+   * - 32
+     - With goshrx_hpf1 extracted the trim bench printed 0 % for H1's
+       source, N1's sink, R1 and Rz, because it grouped the noise by the
+       schematic's instance names.
+     - low
+     - The noise of goshrx_hpf1 is grouped by the nets each device
+       touches, and an empty group stops the bench.
+     - trim.noise_*_pct

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from goshrx import measure, spice, trimsearch
+from goshrx import measure, model, spice, trimsearch
 from goshrx.fixture import fixture
 
 WANTED_HZ = 1.0e9
@@ -14,7 +14,7 @@ TONE_EMF = 0.01
 STEP = 5e-12
 SETTLE = 10e-9
 RECORD = 20e-9
-BAND = 1
+BAND = model.band_for(WANTED_HZ)
 
 # power-up record
 RAMP = 1e-6

@@ -28,7 +28,7 @@ STEP_HZ = 3e9
 # sweeps: the main path on a 0.1 GHz grid, the H path in place on a 0.3 GHz grid
 MAIN_SWEEP = (57, 0.4e9, 6.0e9)
 H_SWEEP = (20, 0.3e9, 6.0e9)
-FIT_HZ = {0: (0.3e9, 3.0e9), 1: (0.9e9, 6.0e9)}
+FIT_HZ = {0: (0.3e9, 3.0e9), 1: (model.BAND_SPLIT_HZ, 6.0e9)}
 BAND_HZ = {0: [1.5e9], 1: [3.0e9, 4.8e9]}
 FIT_CODES = [0, 1, 2, 4, 8, 12, 16, 31]
 FIT_CODES_HIGH = [0, 1, 4, 16, 31]

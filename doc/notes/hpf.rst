@@ -169,7 +169,7 @@ model carries as its output conductance.
 ----------
 
 The table gives the trim bench (``signoff sim signoff/goshrx.toml trim
---corner CORNER --samples 0``) with goshrx_lna extracted and the other
+--corner CORNER``) with goshrx_lna and goshrx_hpf1 extracted and the other
 blocks on their schematics. Rejection is at the ring's pair, hr_band low
 for 0.5 GHz and high for 1.0 and 1.6 GHz.
 
@@ -181,58 +181,48 @@ for 0.5 GHz and high for 1.0 and 1.6 GHz.
      - tt
      - slow_cold
      - fast_hot
-   * - rej_0g5_db
-     - 36.6
-     - 52.1
-     - 26.0
-   * - rej_1g0_db
-     - 38.0
-     - 46.5
-     - 47.2
-   * - rej_1g6_db
-     - 28.3
-     - 26.0
-     - 25.5
+   * - rej_0g5_db, rej_1g0_db, rej_1g6_db
+     - 40.0, 48.2, 24.7
+     - 30.0, 32.6, 23.2
+     - 35.7, 48.6, 21.8
    * - loss_0g5_db, loss_1g0_db, loss_1g6_db
-     - -0.06, 1.77, 0.94
-     - -0.53, 0.80, 0.77
-     - -0.19, 2.92, 1.58
+     - -0.62, 1.61, 1.46
+     - -0.79, -0.31, 1.70
+     - -0.11, 1.98, 2.04
    * - Model's pair at 0.5, 1.0, 1.6 GHz (H1/H2)
-     - 17/31, 1/15, 3/0
-     - 15/19, 0/9, 1/0
-     - 31/31, 3/26, 10/0
+     - 31/11, 0/13, 3/0
+     - 24/6, 0/4, 0/0
+     - 31/27, 3/19, 7/1
    * - Ring's pair
-     - 17/31, 1/16, 3/0
-     - 15/19, 0/10, 1/0
-     - 31/31, 3/27, 9/0
+     - 30/11, 0/14, 2/0
+     - 23/6, 0/4, 0/0
+     - 31/26, 3/20, 7/1
    * - Climb's pair
-     - 17/31, 1/16, 3/0
-     - 15/19, 0/11, 1/0
-     - 31/31, 3/27, 9/0
+     - 29/11, 0/14, 2/0
+     - 23/6, 0/4, 0/0
+     - 31/25, 3/20, 7/1
    * - Climb's rejection (dB)
-     - 36.6, 38.0, 28.3
-     - 52.1, 53.6, 26.0
-     - 26.0, 47.2, 25.5
+     - 40.2, 48.2, 24.7
+     - 30.0, 32.6, 23.2
+     - 36.1, 48.6, 21.8
    * - model_miss_lsb at 0.5, 1.0, 1.6 GHz
-     - 0, 1, 0
-     - 0, 2, 0
-     - 0, 1, 1
+     - 2, 1, 1
+     - 1, 0, 0
+     - 2, 1, 0
    * - nf_0g8_db
+     - 3.92
      - 3.77
-     - 3.64
-     - 3.89
+     - 3.95
    * - h1_headroom_v
-     - 0.273
-     - 0.398
-     - 0.125
+     - 0.248
+     - 0.364
+     - 0.124
 
-On five mismatch samples at tt (``signoff sim signoff/goshrx.toml trim
---corner tt --samples 5``) the rejection rows gave 26.2 to 50.7 dB at
-0.5 GHz, 25.0 to 40.4 dB at 1.0 GHz and 26.8 to 31.5 dB at 1.6 GHz. The
-wanted loss was at most 2.96 dB (1.0 GHz, sample 5) and H1's margin at
-least 0.247 V. The model's pair missed the climb's end by 2 LSB of H2 at
-0.5 GHz on sample 4 and at 1.0 GHz on samples 2 and 4, and by at most one
-LSB elsewhere.
+On the five mismatch samples at tt the rejection rows gave 28.2 to
+53.9 dB at 0.5 GHz, 28.7 to 42.7 dB at 1.0 GHz and 22.2 to 26.3 dB at
+1.6 GHz. The wanted loss was at most 2.27 dB (1.6 GHz) and H1's margin at
+least 0.219 V. The model's pair missed the climb's end by 2 LSB at 0.5 GHz
+and 3 LSB at 1.0 GHz on sample 1, and by at most one LSB elsewhere.
 
 The range benches (``signoff sim signoff/goshrx.toml range --corner
 CORNER`` and ``grid --corner tt``) gave the figures below. The code
@@ -248,26 +238,26 @@ inside the band (notes/reach.rst, section 6).
      - slow_cold
      - fast_hot
    * - grid_min_db (0.4 to 2.0 GHz)
-     - 16.0 (0.4 GHz)
+     - 14.1 (0.9 GHz, band 0)
      - not run
      - not run
    * - edge_min_db (0.4, 2.0 GHz, threshold)
-     - 16.0 (0.4 GHz)
-     - 16.8 (0.9 GHz, band 0)
-     - 12.8 (0.4 GHz)
-   * - Codes at 0.4 and 2.0 GHz (H1/H2)
-     - 26/31, 2/0
-     - 17/31, 31/31
-     - 31/31, 5/0
+     - 14.1 (0.9 GHz, band 0)
+     - 14.3 (0.9 GHz, band 0)
+     - 13.7 (0.9 GHz, band 0)
+   * - Rejection at 0.4 and 2.0 GHz (dB)
+     - 22.1, 19.4
+     - 35.0, 19.2
+     - 16.7, 18.4
    * - code_margin_lsb
      - 0
      - 0
      - 0
 
 In the same run at tt the share of the output noise at 0.8 GHz divides
-into the H1 source 8.0 %, the N1 sink 6.6 %, H1 with its gate bias
-5.6 %, the H2 sink 2.5 %, R1 1.6 %, H2 1.1 % and Rz 0.3 %. The LNA gives
-52 % and the SUB 21 %.
+into the H1 source 9.8 %, the N1 sink 7.3 %, H1 with its gate bias and
+array 5.1 %, the H2 sink 2.5 %, R1 1.8 %, H2 1.2 % and Rz 0.3 %. The LNA
+gives 49 % and the SUB 22 %.
 
 5. Trim search
 --------------
@@ -296,7 +286,7 @@ pair and the climb's end is printed as model_miss_lsb and must be at most
 one LSB, which shows that the ring holds the transistors' null.
 
 The range bench (benches/range.py) runs the rings at f1 = 0.4 and
-2.0 GHz, at the band threshold (0.8 GHz) in both bands and at 0.5, 1.0 and
+2.0 GHz, at the band threshold (0.9 GHz) in both bands and at 0.5, 1.0 and
 1.6 GHz at every corner, and at every f1 from 0.4 to 2.0 GHz in 0.1 GHz
 steps at tt. It prints the worst rejection on the grid and at the edges
 and thresholds, and the code margin, the distance of the chosen codes from

@@ -23,41 +23,58 @@ a noisy digital baseband.
 
 ## 1 Results
 
-Every row with a figure below was met at every corner on the schematic
-(with estimated wire loads) in the run `signoff run signoff/goshrx.toml` of this release,
-whose report is build/signoff/goshrx/spec/table.md. The verdict of that run
-is SIGNOFF OPEN, because the rows of the trim logic (hr_search and its
-flow) are not built yet and stand in signoff/pending with the other open
-items. The stretch rows (rejection of 20 dB, supply gain of -10 dB) were met
-too. h1_highpass is the project's own row. The rejection rows come from
-a transistor-level climb from the model's pair, which differs from the
-rows' own definition and is listed in signoff/pending (trim_search).
+The table gives every row of the specification and the project's own rows
+at the three corners, from the clean-clone CI run of this release
+(`.ci/run`, which ends in `signoff run signoff/goshrx.toml`; its report is
+build/signoff/goshrx/spec/table.md). Every bench simulates goshrx_lna and
+goshrx_hpf1 extracted from their drawn layout (capacitance only, parallel
+fingers merged), and goshrx_bias, goshrx_sub and goshrx_hpf2 on their
+schematics, which are not drawn. The verdict of that run is SIGNOFF OPEN:
+the trim logic (hr_search, its testbench and flow) is not built yet, and
+six own rows are missed after recorded attempts. All of them stand in
+signoff/pending, which CI prints. Every binding row of the specification
+is met at every corner and on the mismatch samples. The CI run took
+CI_WALL on 8 cores.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain | ≥ 10 dB | 15.0 | 13.4 | 16.0 |
-| rejection_0g5 | ≥ 15 dB | 37.5 | 38.1 | 27.8 |
-| rejection_1g0 | ≥ 15 dB | 47.3 | 47.4 | 34.3 |
-| rejection_1g6 | ≥ 15 dB | 27.5 | 25.5 | 24.1 |
-| s11_off | ≤ -8 dB | -11.6 | -12.2 | -10.9 |
-| s11_on | ≤ -8 dB | -11.9 | -12.7 | -11.0 |
-| noise_figure | ≤ 5 dB | 3.68 | 3.53 | 3.88 |
-| supply_gain | ≤ -3 dB | -13.9 | -11.0 | -16.3 |
+| gain | ≥ 10 dB | 14.42 | 12.79 | 15.58 |
+| rejection_0g5 | ≥ 15 dB | 40.0 | 30.0 | 35.7 |
+| rejection_1g0 | ≥ 15 dB | 48.2 | 32.6 | 48.6 |
+| rejection_1g6 | ≥ 15 dB | 24.7 | 23.2 | 21.8 |
+| s11_off | ≤ -8 dB | -11.46 | -11.92 | -10.79 |
+| s11_on | ≤ -8 dB | -11.68 | -12.38 | -10.78 |
+| noise_figure | ≤ 5 dB | 3.92 | 3.77 | 3.95 |
+| supply_gain | ≤ -3 dB | -13.4 | -10.1 | -15.7 |
 | reference_line | ≤ 5 % | 0.95 | 1.08 | 0.89 |
-| power | ≤ 13 mW | 9.02 |  |  |
-| function_tt_gain | ≥ 10 dB | 15.7 |  |  |
-| function_tt_rejection | ≥ 15 dB | 37.8 |  |  |
-| function_gain | ≥ 10 dB | 15.8 | 17.3 | 17.4 |
-| function_rejection | ≥ 15 dB | 45.4 | 28.9 | 29.0 |
-| stability | ≥ 45 deg | 145.5 | 150.9 | 143.0 |
-| startup | ≤ 20 us | 4.30 | 6.52 | 2.88 |
-| model_agreement | ≤ 1 dB | 0.29 | 0.29 | 0.27 |
-| rejection_0g5_mismatch | ≥ 15 dB | 29.0 (worst of 5 samples) | | |
-| rejection_1g0_mismatch | ≥ 15 dB | 31.4 (worst of 5 samples) | | |
-| rejection_1g6_mismatch | ≥ 15 dB | 25.3 (worst of 5 samples) | | |
-| reference_line_mismatch | ≤ 5 % | 0.97 (worst of 5 samples) | | |
-| h1_highpass | ≥ 30 deg | 51.6 | 47.0 | 52.9 |
+| power | ≤ 13 mW | 9.02 | | |
+| function_tt_gain | ≥ 10 dB | 16.4 | | |
+| function_tt_rejection | ≥ 15 dB | 35.5 | | |
+| function_gain | ≥ 10 dB | 16.5 | 17.4 | 16.6 |
+| function_rejection | ≥ 15 dB | 41.2 | 31.8 | 36.8 |
+| stability | ≥ 45 deg | 86.7 | 82.7 | 89.3 |
+| startup | ≤ 20 us | 4.29 | 6.54 | 2.87 |
+| model_agreement | ≤ 1 dB | 0.13 | 0.15 | 0.14 |
+| rejection_0g5, _1g0, _1g6 on 5 mismatch samples (tt) | ≥ 15 dB | 28.2, 28.7, 22.2 (worst) | | |
+| reference_line on 5 mismatch samples (tt) | ≤ 5 % | 0.97 (worst) | | |
+| h1_highpass (own) | ≥ 30 deg | 50.9 | 41.8 | 52.7 |
+| wanted_loss_0g5, _1g0, _1g6 (own) | ≤ 3 dB | -0.62, 1.61, 1.46 | -0.79, -0.31, 1.70 | -0.11, 1.98, 2.04 |
+| h1_headroom (own) | ≥ 0.1 V | 0.248 | 0.364 | 0.124 |
+| array_steps (own) | ≤ 0.5 LSB | 0.000 | 0.000 | 0.000 |
+| supply_gain_slow_hot (own, 85 C) | ≤ -3 dB | | -6.01 | |
+| range_grid (own, 0.1 GHz grid) | ≥ 15 dB | 14.1, missed | | |
+| range_edges (own) | ≥ 15 dB | 14.1, missed | 14.34, missed | 13.72, missed |
+| code_margin (own) | ≥ 2 LSB | 0, missed | 0, missed | 0, missed |
+| model_miss_0g5, _1g0, _1g6 (own) | ≤ 1 LSB | 2 (missed), 1, 1 | 1, 0, 0 | 2 (missed), 1, 0 |
+| model_miss on 5 mismatch samples (own) | ≤ 1 LSB | 2, 3 (missed), 1 | | |
 | logic_bench, logic_steps, logic_reset, flow_* | see the limits | not built, pending | | |
+
+The rejection rows take exactly the best of the model's code pair and its
+one-LSB neighbours, as the specification defines them. The drawn blocks
+pass their own configurations (signoff/goshrx_lna.toml and
+signoff/goshrx_hpf1.toml): zero DRC errors in the kit's KLayout deck, an
+LVS match and one row each. doc/layout_lna.png and doc/layout_hpf1.png
+show the drawn core.
 
 ## 2 Set-up and use
 
@@ -67,7 +84,7 @@ IHP SG13G2 kit under PDK_ROOT and signoff of the chip workplace):
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages and runs the main job, the two-tone function bench at the typical corner |
-| `make test` | installs the Python packages, builds the gm/ID tables and the reach study, runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make test` | installs the Python packages, builds the gm/ID tables, the reach study, the drawn core and its extracted netlists, runs the unit tests and `signoff run` on every configuration in signoff/ |
 
 `.ci/run` calls `make test`. One bench at one corner is `make sim BENCH=ac CORNER=tt`.
 Two files are generated and committed with their generators: the model's
@@ -86,7 +103,8 @@ listed in signoff/pending, which CI prints.
 | cells/ | one SPICE subcircuit a block (goshrx_bias, goshrx_lna, goshrx_sub, goshrx_hpf1, goshrx_hpf2), the top level and the mixer load |
 | benches/ | ngspice testbenches (decks) and command benches (Python) |
 | goshrx/ | the model, the trim search, the measurement code and the bench support |
-| tools/ | gm/ID table generator and the model reach study |
+| tools/ | gm/ID table generator, the model reach study and the merge of an extracted netlist's parallel fingers |
+| layout/ | goshrx_core.py, the gdstk script that draws goshrx_lna and goshrx_hpf1 into build/gds (`make layout`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, with their cases in tests/cases |
+| tests/ | unit tests of the measurement code and the model, with their cases in tests/cases, and the planted faults of the sign-off run in tests/faults |
 | doc/ | datasheet, design review table, design notes, trim logic rules and plots |
