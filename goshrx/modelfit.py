@@ -418,7 +418,7 @@ def array_deck(vdd, read, cell, top, prefix):
     at STEP_HZ, each bit switched on alone after all bits off."""
     _, instances = read[cell]
     units = arrays(instances, top, prefix)
-    lines = [f"Vtop {top} 0 dc 0 ac 1", f"Vdd vdd 0 {vdd:g}"]
+    lines = [f"Vtop {top} 0 dc 0 ac 1"]
     lines += [f"Vb{bit} {prefix}{bit} 0 0" for bit in range(BITS)]
     for bit in range(BITS):
         for capacitor, switch in units[bit]:

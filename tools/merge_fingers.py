@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
+# ==========================================================================
+# merge_fingers.py   parallel fingers of an extracted netlist merged
+# ==========================================================================
 """Merge the parallel fingers of a flat extracted netlist into one device each.
 
 Magic writes every finger of a drawn transistor as its own instance: the
-LNA's 0.7 mS header alone is 700 of them, and ngspice spends its time on
+LNA's 7000 um header alone is 700 of them, and ngspice spends its time on
 PSP evaluations, not on the circuit.  Fingers that share gate, bulk, the
 same two channel nets and the same sizes and diffusion areas are parallel
 and identical, so they are written as one instance with m = their count.
