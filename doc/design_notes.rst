@@ -89,6 +89,19 @@ The failures below were met while the blocks were put together.
      - The dummies are in the schematic of goshrx_hpf1, each with its
        purpose beside it.
 
+   * - With goshrx_hpf1 extracted the trim bench printed 0 % of the
+       output noise for H1's source, N1's sink, R1 and Rz.
+     - The noise groups matched the schematic's instance names, which the
+       extracted netlist does not keep, so every device fell into H1's
+       group.
+     - goshrx_hpf1's noise is grouped by the nets each device touches, and
+       an empty group stops the bench (design review, case 32).
+   * - The sign-off run that first listed the unmet own rows gave an error
+       on each of them instead of a listed miss.
+     - The rows' out_of_reach held the attempts as text, where signoff
+       takes the paths of record files.
+     - Each attempt is a short record in doc/attempts, named by the rows.
+
 3. Open design points
 ---------------------
 
