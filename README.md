@@ -34,7 +34,7 @@ the trim logic (hr_search, its testbench and flow) is not built yet, and
 six own rows are missed after recorded attempts. All of them stand in
 signoff/pending, which CI prints. Every binding row of the specification
 is met at every corner and on the mismatch samples. The CI run took
-9 min 26 s on 8 cores, from a clean clone with an empty HOME.
+9 min 57 s on 8 cores, from a clean clone with an empty HOME.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
