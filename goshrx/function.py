@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from goshrx import measure, model, spice, trimsearch
+from goshrx import closedloop, measure, model, spice, trimsearch
 from goshrx.fixture import fixture
 
 WANTED_HZ = 1.0e9
@@ -61,9 +61,13 @@ def ripple_source(stop):
 
 def run(name, full=False):
     env = spice.environment()
-    corner = trimsearch.fitted_corner(env)
-    choice = trimsearch.ring_code(WANTED_HZ, BAND, corner, env=env)
     vdd = env["vdd"]
+
+    # code from hr_search, with its readings taken on the whole circuit
+    search = closedloop.run(env, [WANTED_HZ], name=f"{name}_search")[0]
+    code = tuple(search["final"])
+    found, _ = trimsearch.simulate(f"{name}_ac", WANTED_HZ, BAND, [code], env)
+    choice = found[code]
 
     start = RAMP + BIAS_WAIT if full else 0.0
     stop = start + SETTLE + RECORD
@@ -103,6 +107,7 @@ def run(name, full=False):
     available = TONE_EMF / 2
     print(f"h1_code = {choice['h1']}")
     print(f"h2_code = {choice['h2']}")
+    print(f"readings = {search['readings']}")
     print(f"ac_rej_db = {choice['rej_db']:.3f}")
     print(f"gain_db = {measure.db20(wanted / available):.3f}")
     print(f"rej_db = {measure.rejection_db(wanted, blocker):.3f}")
