@@ -55,11 +55,12 @@ signoff: all
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-# generated design files: model parameters, datasheet curves
+# generated design files: model parameters
 fit: deps extract
 	$(PYTHON) tools/fit_model.py
 
-plots: deps extract
+# datasheet plots from the last sign-off run (make test first)
+plots: deps
 	$(PYTHON) tools/plot_datasheet.py
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt

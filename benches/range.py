@@ -12,10 +12,19 @@ from goshrx import measure, model, spice, trimsearch  # noqa: E402
 GRID_HZ = [round(0.4e9 + 0.1e9 * step) for step in range(17)]
 EDGES = [(0.4e9, 0), (2.0e9, 1)]
 MARGIN_HZ = [0.4e9, 0.5e9, 1.0e9, 1.6e9, 2.0e9]
+OUTPUT = "range.csv"
 
 
 def label(f1, band):
     return f"{f1 / 1e9:.1f}".replace(".", "g") + f"_b{band}"
+
+
+def write_table(path, rings, corner_name):
+    lines = [f"# trimmed rejection, best of the model's pair and its one-LSB neighbours, goshrx at {corner_name}",
+             "f1_hz,band,h1,h2,rej_db,loss_db"]
+    for (f1, band), ring in sorted(rings.items()):
+        lines.append(f"{f1:g},{band},{ring['h1']},{ring['h2']},{ring['rej_db']:.6g},{ring['loss_db']:.6g}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -34,6 +43,8 @@ def main():
 
     # every ring of a band in one run
     rings = dict(zip(requests, trimsearch.ring_codes(requests, corner, env=env, name="range")))
+
+    write_table(env["dir"] / OUTPUT, rings, env["corner"])
 
     figures = {}
     for (f1, band), ring in sorted(rings.items()):
