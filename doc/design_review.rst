@@ -139,10 +139,13 @@ logic wait for that block, and their rules are held in hr_search.rst.
      - The search stops below 15 dB where only a diagonal move improves the
        residual (error 0.06 + j0.18 against steps of 0.131 - j0.131 and
        0.14).
-     - not built yet
-     - Rule in hr_search.rst: try both directions and the four diagonals
-       before stopping, and fail the testbench under 15 dB.
-     - signoff/pending (hr_search)
+     - fixed
+     - hr_search tries both directions of each array and the four diagonal
+       pairs before it stops, and its testbench fails a final code under
+       15 dB. The testbench starts at the diagonal-only codes of the model's
+       maps and at the case built from these figures (14.4 dB at the start,
+       23.0 dB at the end).
+     - logic.failures, fault search_axis_only
    * - 14
      - Supply gain read at the mixer node sits behind the bench's 4 pF
        series capacitor, which attenuates by 38 dB at 1 MHz and would pass
@@ -154,18 +157,21 @@ logic wait for that block, and their rules are held in hr_search.rst.
    * - 15
      - A power reading that includes the wanted signal rewards cancelling
        it, so the search walks away from the null.
-     - not built yet
-     - Rule in hr_search.rst: readings are taken on a 3f1 tone with the
-       wanted signal absent, in the logic and in its testbench.
-     - signoff/pending (hr_search)
+     - fixed
+     - Readings are taken on a 3f1 tone with the wanted signal absent, in
+       the logic's testbench (model) and in the search bench (whole
+       circuit in ngspice).
+     - logic.failures, search.rej_*_db
    * - 16
      - A reading taken before the bias settles after hr_en rises stores a
        false near-null, and the search stops at its start code near 10 dB.
-     - not built yet
-     - Rule in hr_search.rst: a measurement request after a programmable
-       settling wait, valid only for a measurement begun after it, and
-       delayed readings in the testbench.
-     - signoff/pending (hr_search)
+     - fixed
+     - meas_req follows a programmable wait (WAIT_MODE after hr_en or
+       hr_band moves, WAIT_STEP after a code step), and meas_valid is taken
+       only while a request is open. The testbench delivers delayed
+       readings, stray valid pulses and a bias that settles with a 3 us
+       time constant after hr_en rises.
+     - logic.failures
 
 3. Review of the first cut
 --------------------------
