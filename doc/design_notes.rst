@@ -25,6 +25,8 @@ lists them.
      - H1, N1 and H2, the arrays and the trim bench
    * - notes/reach.rst
      - the model's reach study, the arrangements compared and the sizes chosen
+   * - notes/logic.rst
+     - hr_search's flow settings, the search bench and their failures
 
 2. Integration failures
 -----------------------
@@ -134,6 +136,13 @@ release unless a bench is named.
    * - LNA header output conductance
      - 0.41 to 0.83 mS at its operating point against a 0.35 mS target
        (notes/lna.rst), with the supply row still met by 8 dB
+   * - hr_search hold slack at the fast corner
+     - 0.096 ns with the 5 % derate (flow bench), set by the flow's
+       0.10 ns hold margin on the register writes
+   * - Readings of the longest search
+     - 64 in the logic bench, reached only from starts at a far corner of
+       the code square. From the model's pair the search bench takes at
+       most 33 on the transistors (fast_hot, 0.5 GHz)
 
 4. Crossed corners
 ------------------

@@ -343,8 +343,8 @@ bits of every output and of reg_rdata at all eight addresses.
 6.3 Results
 ~~~~~~~~~~~
 
-The table gives the figures of the logic bench run at this point, with
-the readings from the model (tt, slow_cold, fast_hot and tt_sample1 to
+The table gives the figures of the logic bench in the clean-clone CI run
+of commit 7477c79, with the readings from the model (tt, slow_cold, fast_hot and tt_sample1 to
 tt_sample5, plus the review's case).
 
 .. list-table::
@@ -382,3 +382,22 @@ lies at the far side of the square from its minimum at (0, 0).
 With WAIT_MODE 12 the settling case stops at its start code (5, 6) after
 9 readings with 19.1 dB, while WAIT_MODE 64 takes it to (0, 13) with
 57.8 dB in 34 readings. The whole bench takes about 5 s on one core.
+
+6.4 On the transistors
+~~~~~~~~~~~~~~~~~~~~~~
+
+The search bench (benches/search.py) runs hr_search in Icarus under cocotb
+at every corner and mismatch sample, and takes each reading from one
+ngspice session of the whole circuit at that corner (goshrx_lna and
+goshrx_hpf1 extracted). A reading sets hr_en, hr_band and the code bits,
+solves the operating point and returns the power at the mixer port of a
+small tone at 3f1 with the wanted signal absent. It is scaled so that a
+gain of one from the port's EMF reads 2^20, and is answered 40 clocks
+after the request. WAIT_STEP is 50 and WAIT_MODE 63. Each search starts
+from the model's pair of the typical fit at f1 = 0.5, 1.0 and 1.6 GHz, and
+the bench prints the final codes, the readings used and the rejection and
+wanted loss at the final code from an AC sweep. Its figures are in the
+datasheet, section 6. Because the operating point is solved at each
+reading, the bias has always settled there, so the settling rule is held
+by the logic bench alone.
+

@@ -6,6 +6,7 @@ import argparse
 import math
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -142,8 +143,8 @@ def blocks(run):
     return f", {' and '.join(extracted)} extracted, {others}"
 
 
-def source_line(paths):
-    """Where a plot's tables come from: each run's kind, folder, bench folders and netlists."""
+def source_line(paths, label=None):
+    """Where a plot's tables come from: each run's kind (or the label given), folder, bench folders and netlists."""
     runs = {}
     for path in paths:
         run = path.parents[2]
@@ -151,7 +152,7 @@ def source_line(paths):
     parts = []
     for run, folders in runs.items():
         kind = "sign-off run" if (run.parent / "report.json").is_file() else "signoff sim run"
-        parts.append(f"{kind} {shown(run)} ({', '.join(folders)}){blocks(run)}")
+        parts.append(f"{label or kind + ' ' + shown(run)} ({', '.join(folders)}){blocks(run)}")
     return "From the " + "; ".join(parts)
 
 
@@ -165,6 +166,7 @@ def limit(name, key):
 # ---------------------------------------------------------------------------
 
 def finish(fig, text, path):
+    text = textwrap.fill(text, width=int(fig.get_figwidth() * 17), subsequent_indent="  ")
     fig.text(0.01, 0.01, f"{text}\n{NOTE}", fontsize=7, color="dimgray", ha="left", va="bottom", linespacing=1.3)
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -187,7 +189,7 @@ def state_label(state, codes):
     return STATES[state]
 
 
-def plot_gain(data, out):
+def plot_gain(data, out, label=None):
     path, table = data["gain"]
     freq = table["freq_hz"] / 1e9
     fig, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(9.6, 4.0))
@@ -206,11 +208,11 @@ def plot_gain(data, out):
     s11_axis.set_ylim(-30, 0)
     s11_axis.set_ylabel("S11 (dB)")
     fig.suptitle("Gain and S11 at tt, rejection off and trimmed (band shaded)", fontsize=10)
-    fig.tight_layout(rect=(0, 0.07, 1, 1))
-    finish(fig, source_line([path]), out / "curves.png")
+    fig.tight_layout(rect=(0, 0.11, 1, 1))
+    finish(fig, source_line([path], label), out / "curves.png")
 
 
-def plot_noise(data, out):
+def plot_noise(data, out, label=None):
     path, table = data["noise"]
     freq = table["freq_hz"] / 1e9
     fig, axis = plt.subplots(figsize=(7.2, 4.0))
@@ -227,11 +229,11 @@ def plot_noise(data, out):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="upper left", title="H1/H2 code", title_fontsize=7)
     axis.set_title("Noise figure at tt from .noise, rejection off and trimmed", fontsize=10)
-    fig.tight_layout(rect=(0, 0.08, 1, 1))
-    finish(fig, source_line([path]), out / "noise_figure.png")
+    fig.tight_layout(rect=(0, 0.11, 1, 1))
+    finish(fig, source_line([path], label), out / "noise_figure.png")
 
 
-def plot_supply(data, out):
+def plot_supply(data, out, label=None):
     fig, axis = plt.subplots(figsize=(8.8, 4.0))
     for corner, (_, table) in data["supply"].items():
         freq = table["freq_hz"] / 1e9
@@ -247,11 +249,11 @@ def plot_supply(data, out):
     axis.set_ylabel("gain from VDD to the mixer port (dB)")
     axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     axis.set_title("Supply gain v(mix) / v(vdd), rejection off and trimmed", fontsize=10)
-    fig.tight_layout(rect=(0, 0.08, 1, 1))
-    finish(fig, source_line([path for path, _ in data["supply"].values()]), out / "supply_gain.png")
+    fig.tight_layout(rect=(0, 0.11, 1, 1))
+    finish(fig, source_line([path for path, _ in data["supply"].values()], label), out / "supply_gain.png")
 
 
-def plot_range(data, out):
+def plot_range(data, out, label=None):
     fig, axis = plt.subplots(figsize=(7.2, 4.0))
     for corner, (path, table) in data["range"].items():
         order = np.lexsort((table["band"], table["f1_hz"]))
@@ -271,8 +273,8 @@ def plot_range(data, out):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="lower right")
     axis.set_title("Trimmed rejection, best of the model's pair and its one-LSB neighbours", fontsize=10)
-    fig.tight_layout(rect=(0, 0.08, 1, 1))
-    finish(fig, source_line([path for path, _ in data["range"].values()]), out / "rejection_range.png")
+    fig.tight_layout(rect=(0, 0.11, 1, 1))
+    finish(fig, source_line([path for path, _ in data["range"].values()], label), out / "rejection_range.png")
 
 
 def plot_map(out):
@@ -322,6 +324,7 @@ def main():
                         help="first run the curves and range benches with signoff sim into FOLDER, and plot that")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the supply and range plots")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder of the PNGs")
+    parser.add_argument("--label", help="name of the run printed under each plot, in place of its folder")
     args = parser.parse_args()
 
     corners = [corner for corner in args.corners.split(",") if corner]
@@ -340,10 +343,10 @@ def main():
     data = load(runs, corners)
 
     args.out.mkdir(parents=True, exist_ok=True)
-    plot_gain(data, args.out)
-    plot_noise(data, args.out)
-    plot_supply(data, args.out)
-    plot_range(data, args.out)
+    plot_gain(data, args.out, args.label)
+    plot_noise(data, args.out, args.label)
+    plot_supply(data, args.out, args.label)
+    plot_range(data, args.out, args.label)
     plot_map(args.out)
 
 

@@ -12,29 +12,37 @@ capacitors sit only in the H stages' sources and never load the signal path.
 The output drives the RF port of a quadrature passive mixer. A self-biased
 beta-multiplier reference biases every stage through RC-filtered mirrors, and
 no signal-carrying PMOS has its source on the supply, which goshrx shares with
-a noisy digital baseband.
+a noisy digital baseband. The codes are trimmed on chip by hr_search, a
+synthesised SystemVerilog search that steps the two arrays one LSB at a time
+toward the lowest baseband power of a tone at 3f1, starting from the model's
+code pair for the band.
 
 ```
  RFIN ──┬──[LNA]──X──┬──────────────[SUB]──── OUT ──► mixer RF port
    50 Ω │   Rf ◄──┘  └─Cc─[H1]─N1─Cc─[H2]──────┘ (current into OUT)
         │               C1<4:0>     C2<4:0>
+        │                  ▲           ▲
+        │   [hr_search]────┴───────────┴── hr_en, hr_band ◄── registers
+        │        ▲ meas_req / meas_valid, power at 3f1 ◄── baseband
  VDD ───┴─[BIAS: beta multiplier, start-up, RC-filtered mirrors]──► every stage
 ```
 
 ## 1 Results
 
 The table gives every row of the specification and the project's own rows
-at the three corners, from the clean-clone CI run of this release
-(`.ci/run`, which ends in `signoff run signoff/goshrx.toml`; its report is
-build/signoff/goshrx/spec/table.md). Every bench simulates goshrx_lna and
-goshrx_hpf1 extracted from their drawn layout (capacitance only, parallel
-fingers merged), and goshrx_bias, goshrx_sub and goshrx_hpf2 on their
-schematics, which are not drawn. The verdict of that run is SIGNOFF OPEN:
-the trim logic (hr_search, its testbench and flow) is not built yet, and
-six own rows are missed after recorded attempts. All of them stand in
-signoff/pending, which CI prints. Every binding row of the specification
-is met at every corner and on the mismatch samples. The CI run took
-9 min 57 s on 8 cores, from a clean clone with an empty HOME.
+at the three corners, from the clean-clone CI run of commit 7477c79
+(`.ci/run`, which ends in `signoff run` on every configuration; the report of
+goshrx is build/signoff/goshrx/spec/table.md). Every analog bench simulates
+goshrx_lna and goshrx_hpf1 extracted from their drawn layout (capacitance
+only, parallel fingers merged), and goshrx_bias, goshrx_sub and goshrx_hpf2 on
+their schematics, which are not drawn. The function rows run at the code that
+hr_search found with its readings taken on that circuit. The verdict of that
+run is SIGNOFF OPEN for goshrx and SIGNOFF PASS for goshrx_lna and
+goshrx_hpf1. Every binding row of the specification is met at every corner
+and on the mismatch samples, and the four planted faults are caught. Six own
+rows are missed after four recorded attempts each (doc/attempts) and stand in
+signoff/pending, which CI prints. The CI run took 7 min 15 s on 8 cores, from
+a clean clone with an empty HOME.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -57,39 +65,53 @@ is met at every corner and on the mismatch samples. The CI run took
 | model_agreement | ≤ 1 dB | 0.13 | 0.15 | 0.14 |
 | rejection_0g5, _1g0, _1g6 on 5 mismatch samples (tt) | ≥ 15 dB | 28.2, 28.7, 22.2 (worst) | | |
 | reference_line on 5 mismatch samples (tt) | ≤ 5 % | 0.97 (worst) | | |
+| logic_bench (224 cases around the model) | 0 failures | 0 | | |
+| logic_steps | ≤ 64 | 64 | | |
+| logic_reset | 0 unknown bits | 0 | | |
+| flow_violations | 0 | 0 | | |
+| flow_setup_slow, flow_hold_slow | ≥ 0 ns | 2.058, 0.314 | | |
+| flow_setup_fast, flow_hold_fast | ≥ 0 ns | 3.066, 0.096 | | |
+| search_rejection_0g5, _1g0, _1g6 (own, hr_search on the transistors) | ≥ 15 dB | 40.2, 48.2, 24.6 | 30.0, 32.6, 23.2 | 36.1, 48.6, 21.8 |
+| search_rejection on 5 mismatch samples (own) | ≥ 15 dB | 28.2, 28.7, 22.2 (worst) | | |
+| search_loss_0g5, _1g0, _1g6 (own) | ≤ 3 dB | -0.65, 1.61, 1.50 | -0.79, -0.31, 1.70 | -0.15, 1.98, 2.03 |
+| search_readings (own) | ≤ 64 | 11 | 24 | 33 |
 | h1_highpass (own) | ≥ 30 deg | 50.9 | 41.8 | 52.7 |
 | wanted_loss_0g5, _1g0, _1g6 (own) | ≤ 3 dB | -0.62, 1.61, 1.46 | -0.79, -0.31, 1.70 | -0.11, 1.98, 2.04 |
 | h1_headroom (own) | ≥ 0.1 V | 0.248 | 0.364 | 0.124 |
 | array_steps (own) | ≤ 0.5 LSB | 0.000 | 0.000 | 0.000 |
 | supply_gain_slow_hot (own, 85 C) | ≤ -3 dB | | -6.01 | |
-| range_grid (own, 0.1 GHz grid) | ≥ 15 dB | 14.1, missed | | |
+| range_grid (own, 0.1 GHz grid) | ≥ 15 dB | 14.1, missed | 14.34, missed | 13.72, missed |
 | range_edges (own) | ≥ 15 dB | 14.1, missed | 14.34, missed | 13.72, missed |
 | code_margin (own) | ≥ 2 LSB | 0, missed | 0, missed | 0, missed |
 | model_miss_0g5, _1g0, _1g6 (own) | ≤ 1 LSB | 2 (missed), 1, 1 | 1, 0, 0 | 2 (missed), 1, 0 |
 | model_miss on 5 mismatch samples (own) | ≤ 1 LSB | 2, 3 (missed), 1 | | |
-| logic_bench, logic_steps, logic_reset, flow_* | see the limits | not built, pending | | |
+| noise_figure_high_band (own stretch, gates nothing) | ≤ 5 dB | 8.60, missed | 7.21, missed | 7.40, missed |
 
 The rejection rows take exactly the best of the model's code pair and its
 one-LSB neighbours, as the specification defines them. The drawn blocks
 pass their own configurations (signoff/goshrx_lna.toml and
 signoff/goshrx_hpf1.toml): zero DRC errors in the kit's KLayout deck, an
-LVS match and one row each. doc/layout_lna.png and doc/layout_hpf1.png
-show the drawn core.
+LVS match and one row each. doc/datasheet.rst is the datasheet, with the
+main curves, the model's rejection map and the layout of the drawn core, and
+doc/hr_search.rst describes the trim logic.
 
 ## 2 Set-up and use
 
-Two commands do all the set-up on a fresh machine (Debian with the ngspice,
-IHP SG13G2 kit under PDK_ROOT and signoff of the chip workplace):
+Two commands do all the set-up on a fresh machine (Debian with ngspice,
+Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, the IHP
+SG13G2 kit under PDK_ROOT and signoff of the chip workplace):
 
 | Command | What it does |
 |---|---|
-| `make run` | installs the Python packages and runs the main job, the two-tone function bench at the typical corner |
+| `make run` | installs the Python packages and runs the main job, the two-tone function bench at the typical corner at the code that hr_search finds on the circuit |
 | `make test` | installs the Python packages, builds the gm/ID tables, the reach study, the drawn core and its extracted netlists, runs the unit tests and `signoff run` on every configuration in signoff/ |
 
-`.ci/run` calls `make test`. One bench at one corner is `make sim BENCH=ac CORNER=tt`.
-Two files are generated and committed with their generators: the model's
-parameter table (`make fit`, tools/fit_model.py, which runs the model bench
-at each corner) and the datasheet curves (`make plots`, tools/plot_datasheet.py).
+`.ci/run` installs make and GNU time (which the flow wraps around each step) where they are missing, and calls `make test`. One bench at one corner is `make sim BENCH=ac CORNER=tt`.
+Two kinds of file are generated and committed with their generators: the
+model's parameter table (`make fit`, tools/fit_model.py, which runs the model
+bench at each corner and on the typical corner's mismatch samples) and the
+datasheet plots (`make plots`, tools/plot_datasheet.py, from the tables of the
+last `make test`).
 
 The project needs the `signoff` command, which judges every row of the
 specification at every corner. Its last line is the verdict, and only
@@ -101,8 +123,10 @@ listed in signoff/pending, which CI prints.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block (goshrx_bias, goshrx_lna, goshrx_sub, goshrx_hpf1, goshrx_hpf2), the top level and the mixer load |
-| benches/ | ngspice testbenches (decks) and command benches (Python) |
-| goshrx/ | the model, the trim search, the measurement code and the bench support |
+| benches/ | ngspice testbenches (decks), command benches (Python), the cocotb testbenches of hr_search and its reset test |
+| rtl/ | hr_search, the trim search logic (SystemVerilog, one module a file) |
+| flow/ | the OpenROAD flow configuration and SDC of hr_search, run by benches/flow.py |
+| goshrx/ | the model, the transistor-level trim support, the search bench's ngspice reader, the measurement code and the bench support |
 | tools/ | gm/ID table generator, the model reach study and the merge of an extracted netlist's parallel fingers |
 | layout/ | goshrx_core.py, the gdstk script that draws goshrx_lna and goshrx_hpf1 into build/gds (`make layout`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
