@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from goshrx import measure, spice, trimsearch  # noqa: E402
-from goshrx.fixture import fixture, reference_check  # noqa: E402
+from goshrx.fixture import fixture, frequency_label, reference_check  # noqa: E402
 
 WANTED = [(0.5e9, 0), (1.0e9, 1), (1.6e9, 1)]
 OUTPUT = "curves.csv"
@@ -21,10 +21,6 @@ GAIN_SWEEP = "lin 296 0.1e9 6e9"
 NOISE_SWEEP = "lin 33 0.4e9 2e9"
 SUPPLY_SWEEP = "dec 50 1e6 6e9"
 SAVED = "mix out port vdd xdut.xcore.ibn_lna xdut.xcore.ibp_lna"
-
-
-def label_of(f1):
-    return f"{f1 / 1e9:.1f}".replace(".", "g")
 
 
 def state_deck(name, vdd, h1, h2, enable, band):
@@ -91,7 +87,7 @@ def main():
     states = {"off": run_state("curves_off", env, 0, 0, 0, 0),
               "off_high": run_state("curves_off_high", env, 0, 0, 0, 1)}
     for (f1, band), ring in zip(WANTED, rings):
-        label = label_of(f1)
+        label = frequency_label(f1)
         states[label] = run_state(f"curves_{label}", env, ring["h1"], ring["h2"], 1, band)
         print(f"code_h1_{label} = {ring['h1']}")
         print(f"code_h2_{label} = {ring['h2']}")
@@ -114,7 +110,7 @@ def main():
 
     codes = ["state,f1_hz,band,h1,h2,rej_db,loss_db"]
     for (f1, band), ring in zip(WANTED, rings):
-        codes.append(f"{label_of(f1)},{f1:g},{band},{ring['h1']},{ring['h2']},{ring['rej_db']:.6g},{ring['loss_db']:.6g}")
+        codes.append(f"{frequency_label(f1)},{f1:g},{band},{ring['h1']},{ring['h2']},{ring['rej_db']:.6g},{ring['loss_db']:.6g}")
     (env["dir"] / CODES_OUTPUT).write_text(f"# trimmed pairs, {where}\n" + "\n".join(codes) + "\n")
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from goshrx import measure, model, spice, trimsearch  # noqa: E402
+from goshrx.fixture import frequency_label  # noqa: E402
 
 GRID_HZ = [round(0.4e9 + 0.1e9 * step) for step in range(17)]
 EDGES = [(0.4e9, 0), (2.0e9, 1)]
@@ -16,7 +17,7 @@ OUTPUT = "range.csv"
 
 
 def label(f1, band):
-    return f"{f1 / 1e9:.1f}".replace(".", "g") + f"_b{band}"
+    return f"{frequency_label(f1)}_b{band}"
 
 
 def write_table(path, rings, corner_name):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from goshrx import closedloop, measure, spice, trimsearch  # noqa: E402
+from goshrx.fixture import frequency_label  # noqa: E402
 
 FREQUENCIES = [0.5e9, 1.0e9, 1.6e9]
 
@@ -17,7 +18,7 @@ def main():
 
     # rejection and wanted loss at each final code, from an AC sweep
     for result in results:
-        label = closedloop.label(result["f1_hz"])
+        label = frequency_label(result["f1_hz"])
         final = tuple(result["final"])
         found, _ = trimsearch.simulate(f"final_{label}", result["f1_hz"], result["band"], [final], env)
         chosen = found[final]

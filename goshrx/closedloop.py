@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from goshrx import model, spice
+from goshrx.fixture import frequency_label
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -25,10 +26,6 @@ def firmware_code(f1_hz, band):
     return [choice["h1"], choice["h2"]]
 
 
-def label(f1_hz):
-    return f"{f1_hz / 1e9:.1f}".replace(".", "g")
-
-
 def run(env, frequencies, name="search"):
     """Trim searches at each f1 in turn, one Icarus run; their results in order."""
     from cocotb_tools.runner import get_results, get_runner
@@ -40,7 +37,7 @@ def run(env, frequencies, name="search"):
     searches = []
     for f1_hz in frequencies:
         band = model.band_for(f1_hz)
-        searches.append({"name": f"{name}_{label(f1_hz)}", "f1_hz": f1_hz, "band": band,
+        searches.append({"name": f"{name}_{frequency_label(f1_hz)}", "f1_hz": f1_hz, "band": band,
                          "start": firmware_code(f1_hz, band)})
     job = {"env": {key: str(value) if isinstance(value, Path) else value for key, value in env.items()},
            "searches": searches, "wait_step": WAIT_STEP, "wait_mode": WAIT_MODE, "delay_clocks": DELAY_CLOCKS,

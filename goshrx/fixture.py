@@ -11,15 +11,34 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS)]
 
 
+def frequency_label(f1_hz):
+    """Name part for a frequency, 0.5 GHz as 0g5."""
+    return f"{f1_hz / 1e9:.1f}".replace(".", "g")
+
+
+def levels(h1, h2, enable=None, band=None):
+    """Logic level of each control pin: hr_en and hr_band where given, then the code bits."""
+    found = {}
+    if enable is not None:
+        found["hr_en"] = enable
+    if band is not None:
+        found["hr_band"] = band
+    for bit, value in enumerate(code_bits(h1)):
+        found[f"h1_b{bit}"] = value
+    for bit, value in enumerate(code_bits(h2)):
+        found[f"h2_b{bit}"] = value
+    return found
+
+
+def alter_lines(vdd, h1, h2, enable=None, band=None):
+    """Control-block lines that set the control sources of the fixture."""
+    return [f"alter v{pin} dc = {vdd * value:g}" for pin, value in levels(h1, h2, enable, band).items()]
+
+
 def controls(vdd, h1, h2, enable, band):
     """Sources for hr_en, hr_band and the code bits, each through 1 kohm."""
-    levels = {"hr_en": enable, "hr_band": band}
-    for bit, value in enumerate(code_bits(h1)):
-        levels[f"h1_b{bit}"] = value
-    for bit, value in enumerate(code_bits(h2)):
-        levels[f"h2_b{bit}"] = value
     lines = []
-    for pin, value in levels.items():
+    for pin, value in levels(h1, h2, enable, band).items():
         lines.append(f"V{pin} drv_{pin} 0 {vdd * value:g}")
         lines.append(f"R{pin} drv_{pin} {pin} {CODE_RESISTANCE}")
     return "\n".join(lines)

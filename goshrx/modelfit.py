@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from goshrx import model, spice
-from goshrx.fixture import CODE_RESISTANCE, fixture, reference_check
+from goshrx.fixture import CODE_RESISTANCE, alter_lines, fixture, reference_check
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL_FILES = {"goshrx_hpf1": ROOT / "cells" / "goshrx_hpf1.spice",
@@ -252,11 +252,7 @@ Cgate2 xdut.xcore.xhpf2.g2 0 1e-18
 
 
 def code_lines(vdd, h1, h2):
-    lines = []
-    for bit in range(BITS):
-        lines.append(f"alter vh1_b{bit} dc = {vdd * ((h1 >> bit) & 1):g}")
-        lines.append(f"alter vh2_b{bit} dc = {vdd * ((h2 >> bit) & 1):g}")
-    return "\n".join(lines)
+    return "\n".join(alter_lines(vdd, h1, h2))
 
 
 def parse_inplace(text, folder, pairs, noise_run=False):

@@ -15,7 +15,7 @@ import select
 import subprocess
 
 from goshrx import spice
-from goshrx.fixture import code_bits, fixture, reference_check
+from goshrx.fixture import alter_lines, fixture, reference_check
 
 # the detector's scale: EMF-referred power gain of 1 reads 2^20
 FULL_SCALE = 2 ** 24 - 1
@@ -101,16 +101,9 @@ class Reader:
             raise spice.SpiceError(f"{self.path.name}: ngspice failed\n" + "".join(bad[:5]))
         return reply
 
-    def _levels(self, h1, h2, enable, band):
-        vdd = self.env["vdd"]
-        levels = {"hr_en": enable, "hr_band": band}
-        levels.update({f"h1_b{bit}": value for bit, value in enumerate(code_bits(h1))})
-        levels.update({f"h2_b{bit}": value for bit, value in enumerate(code_bits(h2))})
-        return [f"alter v{pin} dc = {vdd * value:g}" for pin, value in levels.items()]
-
     def gain(self, h1, h2, enable, band):
         """Magnitude of the gain from the port EMF to the mixer port at 3f1."""
-        lines = self._levels(h1, h2, enable, band)
+        lines = alter_lines(self.env["vdd"], h1, h2, enable, band)
 
         # reference check whenever hr_en or hr_band moves
         if (enable, band) != self.state:

@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from goshrx import measure, model, modelfit, spice
-from goshrx.fixture import code_bits, fixture, reference_check
+from goshrx.fixture import alter_lines, fixture, frequency_label, reference_check
 
 MAX_EVALUATIONS = 40
 MAX_ROUNDS = 12
@@ -35,15 +35,6 @@ def code_margin(h1, h2):
     return min(h1, h2, model.CODES - 1 - h1, model.CODES - 1 - h2)
 
 
-def code_lines(vdd, h1, h2):
-    lines = []
-    for bit, value in enumerate(code_bits(h1)):
-        lines.append(f"alter vh1_b{bit} dc = {vdd * value:g}")
-    for bit, value in enumerate(code_bits(h2)):
-        lines.append(f"alter vh2_b{bit} dc = {vdd * value:g}")
-    return lines
-
-
 # ---------------------------------------------------------------------------
 # code sweep: one run per band, every pair over the whole grid
 # ---------------------------------------------------------------------------
@@ -67,7 +58,7 @@ def sweep_deck(name, band, codes, vdd):
 
     # each code pair
     for index, (h1, h2) in enumerate(codes):
-        control += code_lines(vdd, h1, h2)
+        control += alter_lines(vdd, h1, h2)
         control += [f"ac lin {count} {start:g} {stop:g}",
                     "let mixv = v(mix)",
                     f"wrdata {name}_{index}.txt mixv"]
@@ -173,7 +164,7 @@ def ring_codes(requests, corner, env=None, name="ring"):
 
 def ring_code(f1_hz, band, corner, env=None):
     """Best of the model's pair and its one-LSB neighbours, at transistor level."""
-    name = f"ring_{f1_hz / 1e9:.1f}".replace(".", "g")
+    name = f"ring_{frequency_label(f1_hz)}"
     return ring_codes([(f1_hz, band)], corner, env=env, name=name)[0]
 
 
@@ -197,7 +188,7 @@ def best_code(f1_hz, band, env=None, start=None, corner=None, known=None):
     results = dict(known or {})
     headroom = []
     current = tuple(start)
-    name = f"climb_{f1_hz / 1e9:.1f}_b{band}".replace(".", "g")
+    name = f"climb_{frequency_label(f1_hz)}_b{band}"
     for step in range(MAX_ROUNDS):
         wanted = [code for code in neighbours(current) if code not in results]
         wanted = wanted[:max(0, MAX_EVALUATIONS - len(results))]

@@ -20,6 +20,7 @@ from matplotlib import ticker  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from goshrx import model  # noqa: E402
+from goshrx.fixture import frequency_label  # noqa: E402
 
 CONFIG = "signoff/goshrx.toml"
 LIMITS = ROOT / "signoff/goshrx.limits.toml"
@@ -101,7 +102,7 @@ def read_sweep(path, columns):
 
 def read_codes(path):
     table = read_table(path, ["f1_hz", "h1", "h2"])
-    codes = {f"{f1 / 1e9:.1f}".replace(".", "g"): (int(h1), int(h2))
+    codes = {frequency_label(f1): (int(h1), int(h2))
              for f1, h1, h2 in zip(table["f1_hz"], table["h1"], table["h2"])}
     if set(codes) != set(STATES) - set(OFF_STATES):
         raise PlotError(f"{shown(path)} is garbled: pairs for {', '.join(sorted(codes))}")
