@@ -42,7 +42,9 @@ goshrx_hpf1. Every binding row of the specification is met at every corner
 and on the mismatch samples, and the four planted faults are caught. Six own
 rows are missed after four recorded attempts each (doc/attempts) and stand in
 signoff/pending, which CI prints. The CI run took 7 min 15 s on 8 cores, from
-a clean clone with an empty HOME.
+a clean clone with an empty HOME. A second clean-clone run at commit 353436b,
+after the bench support was merged into one fixture module, gave the same
+figures and verdicts in 7 min 35 s.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
