@@ -38,6 +38,9 @@ def reset_test(folder):
     build = subprocess.run(command, capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError("reset test does not build:\n" + build.stderr)
+    # Icarus pads a port of the wrong width with only a warning, which would leave bits unchecked.
+    if "warning" in build.stderr.lower():
+        raise BenchError("reset test builds with warnings:\n" + build.stderr)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
     log.write_text(run.stdout + run.stderr)
     found = re.findall(r"^reset_unknown = (\d+)$", run.stdout, re.M)
@@ -90,7 +93,7 @@ def read_results(path):
     plan = records[0]
     cases = records[1:]
     for record in cases:
-        for key in ("fit", "f1_ghz", "label", "start", "final", "readings", "rejection_db", "counted", "errors"):
+        for key in ("fit", "f1_ghz", "band", "label", "start", "final", "readings", "rejection_db", "counted", "errors"):
             if key not in record:
                 raise BenchError(f"case without {key} in {path}")
     if plan["plan"] < 1:
@@ -111,15 +114,16 @@ def code(pair):
 
 
 def table(records, counted=True):
-    lines = [f"{'fit':<12} {'f1_GHz':>6} {'start':<11} {'code':>6} {'final':>6} {'reads':>5} {'rej_dB':>6}  result"]
+    lines = [f"{'fit':<12} {'f1_GHz':>6} {'band':>4} {'start':<11} {'code':>6} {'final':>6} {'reads':>5} "
+             f"{'rej_dB':>6}  result"]
     for record in records:
-        f1 = "-" if record["f1_ghz"] is None else f"{record['f1_ghz']:.1f}"
+        f1 = "-" if record["f1_ghz"] is None else f"{record['f1_ghz']:.3f}"
         rejection = "-" if record["rejection_db"] is None else f"{record['rejection_db']:.1f}"
         if counted:
             verdict = "pass" if not record["errors"] else "miss: " + ", ".join(record["errors"])
         else:
             verdict = "not counted" + "".join(f", {error}" for error in record["errors"])
-        lines.append(f"{record['fit']:<12} {f1:>6} {record['label']:<11} {code(record['start']):>6} "
+        lines.append(f"{record['fit']:<12} {f1:>6} {record['band']:>4} {record['label']:<11} {code(record['start']):>6} "
                      f"{code(record['final']):>6} {record['readings']:>5} {rejection:>6}  {verdict}")
     return "\n".join(lines)
 
@@ -138,6 +142,7 @@ def main():
 
     failures = sum(1 for record in counted if record["errors"])
     steps = max(record["readings"] for record in counted + shown)
+    print(f"cases = {len(counted)}")
     print(f"failures = {failures}")
     print(f"steps_max = {steps}")
     print(f"reset_unknown = {unknown}")

@@ -16,6 +16,12 @@ def main():
     env = spice.environment()
     results = closedloop.run(env, FREQUENCIES)
 
+    # enable and band as written
+    for result in results:
+        if (result["hr_en"], result["hr_band"]) != (1, result["band"]):
+            raise spice.SpiceError(f"search {frequency_label(result['f1_hz'])}: hr_en {result['hr_en']} and "
+                                   f"band {result['hr_band']} after the search, band {result['band']} written")
+
     # rejection and wanted loss at each final code, from an AC sweep
     for result in results:
         label = frequency_label(result["f1_hz"])

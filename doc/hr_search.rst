@@ -10,12 +10,19 @@ hr_search trim logic
 
 hr_search trims the two 5-bit capacitor arrays of the high-pass path (C1
 through h1_code, C2 through h2_code) so that the blocker at 3f1 cancels at
-OUT. Firmware loads the model's code pair for the band into H1 and H2, the
-settling waits into WAIT_STEP and WAIT_MODE, and then writes CTRL with
-hr_en, hr_band and start. From then on the search runs by itself against a
-baseband power detector. It asks for a reading with meas_req, takes the
-answer on meas_valid and keeps the code pair with the lowest reading. The
-reading is the detector's power at 3f1 with the wanted signal absent.
+OUT. Firmware loads the model's code pair for the band state into H1 and
+H2, the settling waits into WAIT_STEP and WAIT_MODE, and then writes CTRL
+with hr_en, hr_band and start. From then on the search runs by itself
+against a baseband power detector. It asks for a reading with meas_req,
+takes the answer on meas_valid and keeps the code pair with the lowest
+reading. The reading is the detector's power at 3f1 with the wanted signal
+absent.
+
+The H path has four band states, 0 for the lowest f1 to 3 for the highest,
+selected by the two bits of hr_band (bit 0 drives the analog pin hr_band0
+and bit 1 drives hr_band1). Firmware sets the state from the LO plan
+(band_for and BAND_EDGES_HZ in goshrx/model.py), and the search never
+changes it.
 
 The search steps H1 and H2 in turn by one LSB from the best code so far.
 Each array keeps a direction, which is reversed after a reading that is
@@ -30,14 +37,15 @@ after 64 readings (the first reading, at the start code, included). It
 then holds the best code on h1_code and h2_code with done set.
 
 A reading is requested only after a settling wait. The wait is WAIT_MODE
-after a CTRL write that changes hr_en or hr_band (the write that starts the
-search included) and WAIT_STEP after every code step. The first reading
-also waits WAIT_STEP after the start, because H1 and H2 may have been
-written just before it. meas_valid is taken only while the search waits
-for the answer to its own request, and any other pulse is ignored.
+after a CTRL write that changes hr_en or either bit of hr_band (the write
+that starts the search included) and WAIT_STEP after every code step. The
+first reading also waits WAIT_STEP after the start, because H1 and H2 may
+have been written just before it. meas_valid is taken only while the
+search waits for the answer to its own request, and any other pulse is
+ignored.
 
 The logic is synchronous to clk (50 MHz) with an asynchronous active-low
-reset. It contains 120 flip-flops and reads in Yosys (read_slang) and in
+reset. It contains 121 flip-flops and reads in Yosys (read_slang) and in
 Icarus. rtl/hr_search.sv holds the registers, rtl/hr_search_core.sv the
 search and rtl/hr_search_wait.sv the settling counter used for both waits.
 
@@ -98,8 +106,9 @@ The table lists the ports of hr_search.
      - rejection enable to the analog core
    * - hr_band
      - out
-     - 1
-     - band select to the analog core
+     - 2
+     - band state to the analog core, bit 0 to hr_band0 and bit 1 to
+       hr_band1
    * - h1_code
      - out
      - 5
@@ -140,7 +149,8 @@ taken at any time and applies from the next wait.
      - CTRL
      - R/W
      - 0x00
-     - [0] hr_en, [1] hr_band, [2] start (write 1 to start a search, reads 0)
+     - [0] hr_en, [2:1] hr_band, [3] start (write 1 to start a search,
+       reads 0)
    * - 1
      - H1
      - R/W
@@ -160,7 +170,8 @@ taken at any time and applies from the next wait.
      - WAIT_MODE
      - R/W
      - 64
-     - wait after a change of hr_en or hr_band, in units of 16 clocks
+     - wait after a change of hr_en or of a bit of hr_band, in units of
+       16 clocks
        (0 to 81.6 us)
    * - 5
      - STATUS
@@ -212,6 +223,22 @@ A trial costs one reading and at most four steps, so a search takes at
 most 64 x (4 x (WAIT_STEP + 2) + detector time + 4) clocks after its first
 wait.
 
+4.1 Band change
+~~~~~~~~~~~~~~~
+
+A change of band state follows the steps below.
+
+1. Firmware waits for busy to clear, because a CTRL write while busy is
+   ignored, the band field included.
+2. H1 and H2 are written with the model's code pair for the new state.
+3. CTRL is written with hr_en, the new hr_band and start. A changed band
+   bit loads the mode wait, so the first reading follows WAIT_MODE.
+
+The band may also be written without start when the LO is retuned. That
+write loads the mode wait, and a search started before the wait has run
+out takes its first reading after the rest of it. Rewriting the same band
+does not load the wait again.
+
 5. Rules
 --------
 
@@ -256,9 +283,9 @@ the last column names what holds it.
 ---------------
 
 The logic bench (benches/logic.py) runs the cocotb testbench of hr_search
-in Icarus and the reset test, and prints failures, steps_max and
-reset_unknown. Its readings come from the model, so it runs once and not
-at each corner.
+in Icarus and the reset test, and prints the number of cases, failures,
+steps_max and reset_unknown. Its readings come from the model, so it runs
+once and not at each corner.
 
 6.1 Testbench
 ~~~~~~~~~~~~~
@@ -268,9 +295,9 @@ meas_req from the model. The reading is the blocker power at OUT with the
 wanted signal absent, ``P = T |10^(G/20) (1 - s (1 - ratio))|^2``, where G is
 gain_off_db at 3f1, ratio is the model's gain ratio at 3f1 for the codes
 and band on the outputs at the request, and s is the settled part of the
-H gain. The tone power T is set for each f1 so that the tt fit reads 2^22
-with rejection off. The settings of the testbench are given in the table
-below.
+H gain. The tone power T is set for each f1 and band state so that the tt
+fit reads 2^22 with rejection off. The settings of the testbench are given
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -294,22 +321,34 @@ below.
      - one pulse carrying 0 before each start, 5 to 25 clocks after every
        answer unless a request is open, and one after done
    * - writes while busy
-     - H1, H2 and CTRL (hr_en off, other band, start) after the first answer
+     - H1 and H2, then CTRL three times after the first answer (hr_band
+       bit 0 flipped, bit 1 flipped, and both flipped with hr_en off and
+       start)
    * - random numbers
      - numpy, seeded with (1, case number)
 
-Fits are every entry of the model's parameter table, and f1 is 0.4, 0.5,
-1.0, 1.6 and 2.0 GHz with hr_band from the band split. Each fit and f1 is
-searched from the tt fit's pair (what firmware holds), the fit's own pair,
-that tt pair moved by 4 LSB up and down in each array, the corner of the
-code square farthest from the fit's own pair, and, where the map has one,
-a diagonal start. A diagonal start is a code where every single step reads
+Fits are every entry of the model's parameter table. Each fit is searched
+in every band state at three f1, the two edges of the state (band_range)
+and the middle, with hr_band set to that state. An edge shared by two
+states is therefore searched in both. Each fit, state and f1 is searched
+from the tt fit's pair (what firmware holds), the fit's own pair, that tt
+pair moved by 4 LSB up and down in each array, the corner of the code
+square farthest from the fit's own pair, and, where the map has one, a
+diagonal start. A diagonal start is a code where every single step reads
 at least 1 % higher while a diagonal reads at least 5 % lower, and the
 strongest such code of the map is used. The case of section 5 is also
 built from the review's own figures as a plane over the code square, with
 the error 0.06 + j0.18 at code (15, 16), steps of 0.131 - j0.131 for H1
 and 0.14 for H2, and a rejection of ``-20 log |ratio|`` (14.4 dB at the
 start). Starts that coincide are searched once.
+
+The band walk searches the tt fit at the middle f1 of each state, from the
+tt pair, in the state order 0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0 with no
+reset between searches and hr_en held on. Every change from one state to
+another is thus met once. For the 2nd, 4th and every later even change
+the band is written alone 512 clocks (half the mode wait) before the
+start, as it is on an LO retune, so the search must wait for the rest of
+the mode wait.
 
 A case fails if any of the following is seen:
 
@@ -319,13 +358,15 @@ A case fails if any of the following is seen:
   from the requests,
 - a code step of more than one LSB, a wrap of 0 to 31, or a code that moves
   during a measurement,
-- a request sooner than WAIT_STEP after a code change or WAIT_MODE after a
-  change of hr_en or hr_band,
-- hr_en or hr_band changing while busy,
+- a request sooner than WAIT_STEP after a code change or WAIT_MODE after
+  hr_en rises or hr_band changes,
+- hr_en or hr_band changing while busy, or hr_band at a request differing
+  from the case's state,
 - done not rising within 16 WAIT_MODE + WAIT_STEP + 16 + 64 (4 (WAIT_STEP
   + 3) + 76) clocks of the start,
-- STATUS, H1 or H2 wrong after done, or STATUS[2] differing from a search
-  of 64 readings,
+- STATUS, H1, H2 or CTRL wrong after done, or STATUS[2] differing from a
+  search of 64 readings,
+- CTRL other than 0 after a reset,
 - a diagonal start that the search does not leave.
 
 The settling hazard is shown apart. The tt fit at 1.0 GHz is started from
@@ -338,14 +379,19 @@ WAIT_MODE 64 (counted) and once with WAIT_MODE 12 (3.84 us, not counted).
 The reset test (benches/logic/hr_search_reset_tb.sv) holds every input at
 a known level, asserts rst_n without a clock edge, holds it over four
 edges and releases it. At each of the three points it counts the unknown
-bits of every output and of reg_rdata at all eight addresses.
+bits of every output (both bits of hr_band included) and of reg_rdata at
+all eight addresses. Icarus pads a port connected to a narrower net with
+only a warning, so the bench fails if the build of the reset test gives
+any warning.
 
 6.3 Results
 ~~~~~~~~~~~
 
-The table gives the figures of the logic bench in the clean-clone CI run
-of commit 7477c79, with the readings from the model (tt, slow_cold, fast_hot and tt_sample1 to
-tt_sample5, plus the review's case).
+The table gives the figures of one run of the logic bench on the two-bit
+hr_band, with the readings from the model's four-state parameter table
+(tt, slow_cold, fast_hot and tt_sample1 to tt_sample5, plus the review's
+case). The parameter table is provisional until it is refitted, and the
+figures below will move with it.
 
 .. list-table::
    :header-rows: 1
@@ -354,8 +400,11 @@ tt_sample5, plus the review's case).
    * - Figure
      - Value
      - Limit
-   * - failures (224 cases)
-     - 0
+   * - cases (one more shown apart)
+     - 638
+     -
+   * - failures
+     - 67
      - 0
    * - steps_max
      - 64
@@ -363,25 +412,34 @@ tt_sample5, plus the review's case).
    * - reset_unknown
      - 0
      - 0
-   * - lowest rejection at a final code (fast_hot, 0.4 GHz)
-     - 15.7 dB
+   * - lowest rejection at a final code (tt_sample1, state 1, 0.8 GHz)
+     - 12.3 dB
      - at least 15 dB
    * - review's diagonal case, start to final code
      - 14.4 to 23.0 dB
      -
    * - longest search
-     - 7706 clocks
+     - 8364 clocks
      -
 
-The lowest rejection is the model's own best pair at fast_hot and 0.4 GHz
-(H1 and H2 at 31), which every start of that case reaches. 37 searches end
-on their 64th reading. All but one start from a far corner and still end
-above 15 dB. The other is slow_cold at 2.0 GHz, whose own pair (31, 31)
-lies at the far side of the square from its minimum at (0, 0).
+Every failure is a final code under 15 dB. 61 of them are in state 1 at
+0.8 GHz (every fit) and at 0.68 GHz (tt_sample1), where no code pair of
+the table reaches 15 dB and every search ends within 0.3 dB of the map's
+best. One more is slow_cold in state 1 at 0.68 GHz from the tt pair moved
+4 LSB up in H1, which ends at 14.998 dB on a code that reads 0.17 % above
+the map's lowest, inside the detector noise. The other five start from
+the far corner (31, 0) in state 2 at 0.8 GHz and stop at 13.0 to 14.3 dB
+with H2 at 0. There an H1 step changes the reading by less than 1.4 %,
+and every step that moves H2 reads 1 to 29 % higher. The model's pair of
+the same fits reaches 18.9 to 52.9 dB there. The cases stay in as listed
+misses. 82 searches end on their 64th reading, 81 of them from a far
+corner.
 
-With WAIT_MODE 12 the settling case stops at its start code (5, 6) after
-9 readings with 19.1 dB, while WAIT_MODE 64 takes it to (0, 13) with
-57.8 dB in 34 readings. The whole bench takes about 5 s on one core.
+Every search of the band walk passes, and each first reading follows the
+mode wait of its band change. With WAIT_MODE 12 the settling case stops
+at its start code (5, 6) after 9 readings with 19.1 dB, while WAIT_MODE 64
+takes it to (0, 13) with 57.8 dB in 34 readings. The whole bench takes
+about 40 s of CPU time on one core.
 
 6.4 On the transistors
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -389,15 +447,21 @@ With WAIT_MODE 12 the settling case stops at its start code (5, 6) after
 The search bench (benches/search.py) runs hr_search in Icarus under cocotb
 at every corner and mismatch sample, and takes each reading from one
 ngspice session of the whole circuit at that corner (goshrx_lna and
-goshrx_hpf1 extracted). A reading sets hr_en, hr_band and the code bits,
-solves the operating point and returns the power at the mixer port of a
-small tone at 3f1 with the wanted signal absent. It is scaled so that a
-gain of one from the port's EMF reads 2^20, and is answered 40 clocks
-after the request. WAIT_STEP is 50 and WAIT_MODE 63. Each search starts
-from the model's pair of the typical fit at f1 = 0.5, 1.0 and 1.6 GHz, and
-the bench prints the final codes, the readings used and the rejection and
-wanted loss at the final code from an AC sweep. Its figures are in the
-datasheet, section 6. Because the operating point is solved at each
-reading, the bias has always settled there, so the settling rule is held
-by the logic bench alone.
+goshrx_hpf1 extracted). A reading sets hr_en, the two band bits and the
+code bits, solves the operating point and returns the power at the mixer
+port of a small tone at 3f1 with the wanted signal absent. It is scaled so
+that a gain of one from the port's EMF reads 2^20, and is answered 40
+clocks after the request. WAIT_STEP is 50 and WAIT_MODE 63. Each search
+starts from the model's pair of the typical fit at f1 = 0.5, 1.0 and
+1.6 GHz, in the band state that band_for gives, and the bench prints the
+final codes, the readings used and the rejection and wanted loss at the
+final code from an AC sweep. Its figures are in the datasheet, section 6.
+Because the operating point is solved at each reading, the bias has
+always settled there, so the settling rule is held by the logic bench
+alone.
+
+The search bench has not been run with the two band bits. Its build and
+the CTRL layout were checked in Icarus with readings from the model in
+place of ngspice, and the datasheet's figures are those of the one-bit
+band select.
 

@@ -15,7 +15,7 @@ TOP = "hr_search"
 
 # register settings at 50 MHz
 WAIT_STEP = 50            # 1 us after a code step
-WAIT_MODE = 63            # 1008 clocks, 20 us after hr_en or hr_band moves
+WAIT_MODE = 63            # 1008 clocks, 20 us after hr_en or the band moves
 DELAY_CLOCKS = 40         # detector's integration and transfer time
 SEARCH_BOUND = 64 * (WAIT_MODE * 16 + 4 * WAIT_STEP + DELAY_CLOCKS + 16)
 

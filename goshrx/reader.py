@@ -5,9 +5,10 @@
 
 One ngspice session holds the whole circuit at the run's corner, with a
 tone at 3f1 on the port and the wanted signal absent.  Each reading sets
-hr_en, hr_band and the code bits, solves the operating point again and
-returns the output power at 3f1 into the mixer port, which is what the
-baseband reads once the LO's third harmonic has moved the tone down.
+hr_en, the band state's two bits and the code bits, solves the operating
+point again and returns the output power at 3f1 into the mixer port, which
+is what the baseband reads once the LO's third harmonic has moved the tone
+down.
 """
 import os
 import re
@@ -105,7 +106,7 @@ class Reader:
         """Magnitude of the gain from the port EMF to the mixer port at 3f1."""
         lines = alter_lines(self.env["vdd"], h1, h2, enable, band)
 
-        # reference check whenever hr_en or hr_band moves
+        # reference check whenever hr_en or the band moves
         if (enable, band) != self.state:
             lines += ["op"] + reference_check().strip().splitlines()
             self.state = (enable, band)

@@ -15,7 +15,7 @@ module hr_search (
     input  logic [23:0] meas_power,
 
     output logic        hr_en,
-    output logic        hr_band,
+    output logic [1:0]  hr_band,
     output logic [4:0]  h1_code,
     output logic [4:0]  h2_code,
     output logic        busy,
@@ -29,6 +29,11 @@ module hr_search (
     localparam logic [2:0] ADDR_WAIT_MODE = 3'd4;
     localparam logic [2:0] ADDR_STATUS    = 3'd5;
     localparam logic [2:0] ADDR_READINGS  = 3'd6;
+
+    // CTRL fields
+    localparam int CTRL_EN    = 0;
+    localparam int CTRL_BAND  = 1;
+    localparam int CTRL_START = 3;
 
     // 1.0 us after a code step and 20.48 us after a mode change
     localparam logic [7:0] WAIT_STEP_RESET = 8'd50;
@@ -46,19 +51,20 @@ module hr_search (
     logic write_ctrl, start, mode_change;
 
     assign write_ctrl  = reg_write && !busy && reg_addr == ADDR_CTRL;
-    assign start       = write_ctrl && reg_wdata[2];
-    assign mode_change = write_ctrl && (reg_wdata[0] != hr_en || reg_wdata[1] != hr_band);
+    assign start       = write_ctrl && reg_wdata[CTRL_START];
+    assign mode_change = write_ctrl && (reg_wdata[CTRL_EN] != hr_en
+                                        || reg_wdata[CTRL_BAND +: 2] != hr_band);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             hr_en     <= 1'b0;
-            hr_band   <= 1'b0;
+            hr_band   <= 2'd0;
             wait_step <= WAIT_STEP_RESET;
             wait_mode <= WAIT_MODE_RESET;
         end else begin
             if (write_ctrl) begin
-                hr_en   <= reg_wdata[0];
-                hr_band <= reg_wdata[1];
+                hr_en   <= reg_wdata[CTRL_EN];
+                hr_band <= reg_wdata[CTRL_BAND +: 2];
             end
             if (reg_write && reg_addr == ADDR_WAIT_STEP)
                 wait_step <= reg_wdata;
@@ -106,7 +112,7 @@ module hr_search (
     // ------------------------------------------------------------------
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:      reg_rdata = {6'd0, hr_band, hr_en};
+            ADDR_CTRL:      reg_rdata = {5'd0, hr_band, hr_en};
             ADDR_H1:        reg_rdata = {3'd0, h1_code};
             ADDR_H2:        reg_rdata = {3'd0, h2_code};
             ADDR_WAIT_STEP: reg_rdata = wait_step;

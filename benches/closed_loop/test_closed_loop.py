@@ -13,7 +13,7 @@ from goshrx.reader import Reader
 
 CLOCK_NS = 20
 CTRL, H1, H2, WAIT_STEP, WAIT_MODE, STATUS, READINGS = range(7)
-HR_EN, HR_BAND, START = 1, 2, 4
+HR_EN, BAND_SHIFT, START = 0b0001, 1, 0b1000
 
 
 async def write_register(dut, address, value):
@@ -78,7 +78,7 @@ async def closed_loop(dut):
             await write_register(dut, CTRL, 0)
             await write_register(dut, H1, search["start"][0])
             await write_register(dut, H2, search["start"][1])
-            await write_register(dut, CTRL, HR_EN | (HR_BAND if search["band"] else 0) | START)
+            await write_register(dut, CTRL, HR_EN | (search["band"] << BAND_SHIFT) | START)
 
             # bounded by a count of clocks
             await First(RisingEdge(dut.done), Timer(job["bound_clocks"] * CLOCK_NS, unit="ns"))

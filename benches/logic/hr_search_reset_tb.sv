@@ -16,7 +16,8 @@ module hr_search_reset_tb;
     logic [23:0] meas_power = 24'd0;
 
     logic [7:0]  reg_rdata;
-    logic        meas_req, hr_en, hr_band, busy, done;
+    logic        meas_req, hr_en, busy, done;
+    logic [1:0]  hr_band;
     logic [4:0]  h1_code, h2_code;
 
     int unknown = 0;
@@ -37,7 +38,7 @@ module hr_search_reset_tb;
     // every output, then reg_rdata at each address
     task automatic check_outputs(input string stage);
         int found;
-        found = unknown_bits({49'd0, meas_req, hr_en, hr_band, h1_code, h2_code, busy, done});
+        found = unknown_bits({48'd0, meas_req, hr_en, hr_band, h1_code, h2_code, busy, done});
         for (int address = 0; address < 8; address++) begin
             reg_addr = address[2:0];
             #1;

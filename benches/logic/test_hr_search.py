@@ -25,13 +25,13 @@ FULL_SCALE      = 2 ** 24 - 1
 OFF_LEVEL       = 2 ** 22
 READING_LIMIT   = 64
 LIMIT_DB        = 15.0
-F1_HZ           = (0.4e9, 0.5e9, 1.0e9, 1.6e9, 2.0e9)
 OFFSET_LSB      = 4
 WAIT_STEP       = 50            # clocks, 1.0 us
 WAIT_MODE       = 64            # 16 clocks each, 20.48 us
 WAIT_MODE_SHORT = 12            # 3.84 us, first reading near 77 % of the final H gain
-SETTLING_NS     = 3000.0        # H gain within 0.13 % of final 20 us after hr_en rises
+SETTLING_NS     = 3000.0        # H gain within 0.13 % of final 20 us after hr_en rises or the band moves
 SETTLING_F1     = 1.0e9
+BAND_LEAD       = 8 * WAIT_MODE  # clocks from a band write to the start, half the mode wait
 START_CLOCKS    = (2, 8)        # measurement begins after the request
 DELAY_CLOCKS    = (20, 60)      # request to meas_valid
 STRAY_CLOCKS    = (5, 25)       # meas_valid to a stray pulse
@@ -48,7 +48,15 @@ REVIEW_START    = (15, 16)
 # design review, case 16: first reading at this part of the final H gain
 REVIEW_PARTIAL  = 0.77
 
+# every ordered pair of band states once, each search straight after the one before
+BAND_WALK       = (0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0)
+
 ADDR_CTRL, ADDR_H1, ADDR_H2, ADDR_WAIT_STEP, ADDR_WAIT_MODE, ADDR_STATUS, ADDR_READINGS = range(7)
+CTRL_EN, CTRL_BAND_SHIFT, CTRL_START = 0b0001, 1, 0b1000
+
+
+def ctrl(enable, band, start=False):
+    return (CTRL_EN if enable else 0) | (band << CTRL_BAND_SHIFT) | (CTRL_START if start else 0)
 
 
 # ---------------------------------------------------------------------------
@@ -66,10 +74,10 @@ def corner(name):
 class ModelMap:
     """Blocker level at 3f1 over the code square for one fit, and its rejection map."""
 
-    def __init__(self, fit, f1):
+    def __init__(self, fit, f1, band):
         self.fit = fit
         self.f1 = f1
-        self.band = model.band_for(f1)
+        self.band = band
         self.rejection, _ = model.rejection_map(f1, corner(fit), self.band)
         self._levels = {}
         # tone set once for each f1 so that the tt fit reads OFF_LEVEL with rejection off
@@ -142,15 +150,21 @@ def false_null(levels, settled):
     return int(h1), int(h2)
 
 
+def f1_points(band):
+    """Both edges of a band state and the middle."""
+    low, high = model.band_range(band)
+    return (low, 0.5 * (low + high), high)
+
+
 def plan():
-    """Every case: each fit of the model table at each f1, then case 13 and the short wait."""
+    """Every case: each fit at each band state and its f1 points, case 13, the band walk, the short wait."""
     cases = []
     for fit in model.PARAMETERS:
         first_of_fit = True
-        for f1 in F1_HZ:
-            levels = ModelMap(fit, f1)
-            typical = model.best_code(f1, corner("tt"))
-            own = model.best_code(f1, corner(fit))
+        for band, f1 in ((band, f1) for band in range(model.STATES) for f1 in f1_points(band)):
+            levels = ModelMap(fit, f1, band)
+            typical = model.best_code(f1, corner("tt"), band)
+            own = model.best_code(f1, corner(fit), band)
             start = (typical["h1"], typical["h2"])
             starts = [("model tt", start), ("model own", (own["h1"], own["h2"]))]
             for array in (0, 1):
@@ -176,8 +190,20 @@ def plan():
     cases.append(dict(map=ReviewMap(), label="diagonal", start=REVIEW_START, wait_mode=WAIT_MODE,
                       reset=True, counted=True))
 
+    # band changes between searches, every other one written ahead of the start
+    if len(set(zip(BAND_WALK, BAND_WALK[1:]))) != model.STATES * (model.STATES - 1):
+        raise ValueError("BAND_WALK misses a change of band state")
+    for step, band in enumerate(BAND_WALK):
+        low, high = model.band_range(band)
+        f1 = 0.5 * (low + high)
+        typical = model.best_code(f1, corner("tt"), band)
+        label = "band walk" if step == 0 else f"from {BAND_WALK[step - 1]}"
+        cases.append(dict(map=ModelMap("tt", f1, band), label=label, start=(typical["h1"], typical["h2"]),
+                          wait_mode=WAIT_MODE, reset=step == 0, counted=True,
+                          lead=BAND_LEAD if step % 2 == 0 and step else 0))
+
     # the code that reads lowest at part of the final H gain, with a full and a short wait
-    levels = ModelMap("tt", SETTLING_F1)
+    levels = ModelMap("tt", SETTLING_F1, model.band_for(SETTLING_F1))
     start = false_null(levels, REVIEW_PARTIAL)
     for wait_mode, counted in ((WAIT_MODE, True), (WAIT_MODE_SHORT, False)):
         cases.append(dict(map=levels, label="false null", start=start, wait_mode=wait_mode,
@@ -317,6 +343,8 @@ class Bench:
                 continue
             h1, h2 = int(dut.h1_code.value), int(dut.h2_code.value)
             band = int(dut.hr_band.value)
+            if band != case["map"].band:
+                self.error("hr_band differs from the written band")
 
             rng = case["rng"]
             begun = asked + int(rng.integers(*START_CLOCKS, endpoint=True)) * PERIOD_NS
@@ -356,7 +384,9 @@ class Bench:
             return
         await self.write(ADDR_H1, h1 ^ 16)
         await self.write(ADDR_H2, h2 ^ 16)
-        await self.write(ADDR_CTRL, 0b100 | ((band ^ 1) << 1))
+        await self.write(ADDR_CTRL, ctrl(True, band ^ 1))
+        await self.write(ADDR_CTRL, ctrl(True, band ^ 2))
+        await self.write(ADDR_CTRL, ctrl(False, band ^ 3, start=True))
 
     # one search --------------------------------------------------------------
 
@@ -368,6 +398,13 @@ class Bench:
         self.case = case
         if case["reset"]:
             await self.reset()
+            if await self.read(ADDR_CTRL) != 0:
+                self.error("CTRL not 0 after reset")
+
+        # band set from the LO plan ahead of the search, within its mode wait
+        if case.get("lead"):
+            await self.write(ADDR_CTRL, ctrl(True, levels.band))
+            await self.clocks(case["lead"])
 
         await self.stray(1)
         await self.write(ADDR_WAIT_STEP, case["wait_step"])
@@ -380,7 +417,7 @@ class Bench:
         bound = (16 * case["wait_mode"] + case["wait_step"] + 16
                  + READING_LIMIT * (4 * (case["wait_step"] + 3) + DELAY_CLOCKS[1] + START_CLOCKS[1] + 8))
         begun = self.now()
-        await self.write(ADDR_CTRL, 0b101 | (levels.band << 1))
+        await self.write(ADDR_CTRL, ctrl(True, levels.band, start=True))
         self.searching = True
         finished = await First(RisingEdge(dut.done), Timer(bound * PERIOD_NS, unit="ns"))
         clocks = round((self.now() - begun) / PERIOD_NS)
@@ -399,6 +436,8 @@ class Bench:
         status, readings = registers[ADDR_STATUS], registers[ADDR_READINGS]
         if final is None or (registers[ADDR_H1], registers[ADDR_H2]) != final:
             self.error("H1 or H2 register differs from the code outputs")
+        if registers[ADDR_CTRL] != ctrl(True, levels.band):
+            self.error("CTRL reads other than hr_en and the band")
         if status is None or status & 0b011 != 0b010:
             self.error("STATUS not done and idle")
         if readings != case["answers"] or case["requests"] != case["answers"]:
@@ -419,7 +458,7 @@ class Bench:
         if timed_out:
             await self.reset()
         self.case = None
-        return dict(fit=levels.fit, f1_ghz=None if levels.f1 is None else levels.f1 / 1e9,
+        return dict(fit=levels.fit, f1_ghz=None if levels.f1 is None else levels.f1 / 1e9, band=levels.band,
                     label=case["label"], start=list(case["start"]), final=None if final is None else list(final),
                     readings=case["answers"], rejection_db=rejection, clocks=clocks,
                     wait_mode=case["wait_mode"], strays=case["strays"], counted=case["counted"],

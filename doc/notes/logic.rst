@@ -107,3 +107,27 @@ were put together.
    * - The noise run of the curves bench stopped with "no data saved".
      - A save list set before .noise leaves the noise vectors out.
      - The save list is set after the noise run.
+   * - The reset test built and ran against the two-bit hr_band while its
+       testbench still declared one bit.
+     - Icarus connects a port to a narrower net through .* with only a
+       warning, so bit 1 of hr_band was left out of the unknown count.
+     - The testbench declares both bits, and the logic bench fails if the
+       reset test's build gives any warning.
+   * - 61 cases in band state 1 (0.8 GHz at every fit, 0.68 GHz at
+       tt_sample1) end at 12.3 to 14.5 dB.
+     - No code pair of the provisional four-state table reaches 15 dB
+       there, and each search ends within 0.3 dB of the map's best.
+     - None in the logic. The cases stay as listed misses until the table
+       is refitted.
+   * - slow_cold in state 1 at 0.68 GHz, started 4 LSB above the tt pair in
+       H1, ends at 14.998 dB.
+     - The final code reads 0.17 % above the map's lowest, inside the
+       detector noise, and the map's best is only 15.2 dB.
+     - None. The case stays as a listed miss.
+   * - Five far-corner starts (31, 0) in state 2 at 0.8 GHz stop on H2 = 0
+       at 13.0 to 14.3 dB.
+     - An H1 step along H2 = 0 changes the reading by less than 1.4 %, and
+       every step that moves H2 reads 1 to 29 % higher, so the search ends
+       in that valley far from the minimum near H1 = 0.
+     - None. The cases stay as listed misses. The model's pair of the same
+       fits reaches at least 18.9 dB.
