@@ -2,17 +2,17 @@ goshrx H1 high-pass transconductance, block level
 * ==========================================================================
 * hpass.sp   H1 transconductance lead into a held N1
 * ==========================================================================
-* H1 alone with its bias lines from bench sources at the hr_band high
-* level and N1 held at its DC level, so that the current into N1 is the
-* stage's own transconductance. Its lead at 1.5 GHz shows the source
-* capacitance degenerating H1, which a filter at the source node removes.
+* H1 alone in band state 3 with its bias lines from bench sources and N1
+* held at its DC level, so that the current into N1 is the stage's own
+* transconductance. Its lead at 1.5 GHz shows the source capacitance
+* degenerating H1, which a filter at the source node removes.
 
 Vdd   vdd  0  {vdd}
 Vx    x    0  dc 0.6 ac 1
-Ibp   ibp_h1 0   40u
-Ibg   vdd  ibn_h1g 40u
-Ibn   vdd  ibn_n1  40u
-Vn1   n1   0  0.33
+Ibp   ibp_h1 0   50u
+Ibg   vdd  ibn_h1g 35u
+Ibn   vdd  ibn_n1  44u
+Vn1   n1   0  0.30
 
 * code 8, the middle of the array
 Vb0   h1_b0 0 0
@@ -21,7 +21,14 @@ Vb2   h1_b2 0 0
 Vb3   h1_b3 0 {vdd}
 Vb4   h1_b4 0 0
 
-X1    x n1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd 0 ibp_h1 ibn_h1g ibn_n1 goshrx_hpf1
+* band state 3: the band-state units switched off, both legs of R1 switched in
+Vbl1  bl1   0 0
+Vbl2  bl2   0 0
+Vbl3  bl3   0 0
+Vbh1  bh1   0 {vdd}
+Vbh3  bh3   0 {vdd}
+
+X1    x n1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd 0 ibp_h1 ibn_h1g ibn_n1 bl1 bl2 bl3 bh1 bh3 goshrx_hpf1
 
 .control
 save vn1#branch x

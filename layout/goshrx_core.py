@@ -295,15 +295,15 @@ def diode(cell, device, gap=0.3):
     return gate
 
 
-def mirror_pattern(ng):
-    """Finger order of a mirror row: ng output fingers (o) split about one diode finger (d).
+def mirror_pattern(ng, nd=1):
+    """Finger order of a mirror row: ng output fingers (o) split about nd diode fingers (d).
 
     Dummies (x) close the row and stand beside the diode. With an odd ng the
     smaller part has a second dummy beside the diode, which brings the two
     centroids within 0.05 um.
     """
     part = [ng // 2, ng - ng // 2]
-    return "x" + "o" * part[0] + "x" * (1 + part[1] - part[0]) + "dx" + "o" * part[1] + "x"
+    return "x" + "o" * part[0] + "x" * (1 + part[1] - part[0]) + "d" * nd + "x" + "o" * part[1] + "x"
 
 
 def matched_row(cell, xc, y, kind, w, l, pattern, strap=None):
@@ -392,15 +392,16 @@ def matched_row(cell, xc, y, kind, w, l, pattern, strap=None):
 
 
 def row_diode(cell, device):
-    """Diode finger of a matched row: drain and gate joined on Metal3 right of the gate.
+    """Diode fingers of a matched row: drain and gate joined on Metal3 right of the gate.
 
-    Its straps cover one strip each, so the stacks are kept to 0.4 um.
+    The stacks are 0.3 um wide, and the source's sits at the left end of its
+    strap, because with two fingers the strap's centre lies over the drain.
     Returns the Metal3 stacks on its drain and source, which the caller
     carries on downward.
     """
     drain, source, gate = device["d"][0], device["s"][0], device["g"][0]
-    drain = stack(cell, (centre(drain)[0] - 0.2, drain[1], centre(drain)[0] + 0.2, drain[3]), "m2", "m3")
-    source = stack(cell, (centre(source)[0] - 0.2, source[1], centre(source)[0] + 0.2, source[3]), "m2", "m3")
+    drain = stack(cell, (centre(drain)[0] - 0.15, drain[1], centre(drain)[0] + 0.15, drain[3]), "m2", "m3")
+    source = stack(cell, (source[0], source[1], source[0] + 0.3, source[3]), "m2", "m3")
     box(cell, "m1", gate[0], gate[1], drain[2], gate[3])
     stack(cell, (drain[0], gate[1] - 0.2, drain[2], gate[3]), "m1", "m3")
     box(cell, "m3", drain[0], gate[1] - 0.2, drain[2], drain[3])
@@ -586,56 +587,96 @@ HPF1 = dict(                   # finger w, l, fingers (um), resistor w, l (um)
     cf1=40.0,                  # XCF1 side
     mo1=(6.86, 0.25, 44),      # XMO1, 22 fingers each side of XMD1
     ro1=(20.0, 2.19),          # XRO1 rppd
-    unit=6.27,                 # C1 unit side
+    unit=6.27,                 # C1 unit side, also of the band-state units
     sw=(2.0, 0.13, 4),         # C1 switch
-    r1=(2.0, 6.04),            # XR1 rppd
+    r1=(2.0, 15.8),            # XR1 rppd
+    r1a=(2.0, 4.27),           # XR1A rppd
+    sr1a=(3.25, 0.13, 2),      # XSR1A
+    r1b=(2.0, 6.23),           # XR1B rppd
+    sr1b=(2.6, 0.13, 2),       # XSR1B
+    cn1=7.75,                  # XCN1 side
+    sn1=(2.0, 0.13, 4),        # XSN1
     cz=38.5,                   # XCZ side
     rz=(2.0, 35.88),           # XRZ rppd
-    md2=(2.8, 0.25, 1),        # XMD2, at the centre of the XMO2 row
-    rd2=(2.0, 20.32),          # XRD2 rppd
+    md2=(2.8, 0.25, 2),        # XMD2, at the centre of the XMO2 row
+    rd2=(2.0, 10.05),          # XRD2 rppd
     rf2=(1.0, 77.0),           # XRF2 rppd
     cf2=40.0,                  # XCF2 side
-    mo2=(2.8, 0.25, 37),       # XMO2, 18 and 19 fingers each side of XMD2
-    ro2=(10.0, 2.5),           # XRO2 rppd
+    mo2=(2.8, 0.25, 74),       # XMO2, 37 fingers each side of XMD2
+    ro2=(20.0, 2.5),           # XRO2 rppd
 )
 
-# Bits of the C1 core's point-symmetric pairs, nearest the centre first. The
-# first pair holds bit 0 and the spare unit, whose plates are shorted to s1.
-PAIR_BITS = ["0", "1", "4", "3", "4", "2", "4", "3", "4", "3", "4", "2", "4", "3", "4", "4"]
+# Units at s1 on each gate line: the C1 bits, then the band-state groups
+C1_LINES = [
+    ("h1_b0", 1), ("h1_b1", 2), ("h1_b2", 4), ("h1_b3", 8), ("h1_b4", 16),
+    ("bl1", 4), ("bl2", 7), ("bl3", 6),
+]
+C1_COLUMNS = 8
 
 
-def c1_array(cell, ax, ay, unit, sw):
-    """C1 core of 4 x 8 units in a ring of dummies, each switch right of its unit."""
+def c1_plan(lines, columns):
+    """Gate line of each core cell, keyed by row and column from 1, and the core's rows.
+
+    Every line takes pairs of cells point-symmetric about the core's centre.
+    The odd units left over share the pairs nearest the centre, the other
+    pairs are dealt out so that each line has pairs both near the centre and
+    far from it, and cells left over hold spare units.
+    """
+    singles = [k for k, (_, count) in enumerate(lines) if count % 2]
+    singles += ["spare"] * (len(singles) % 2)
+    dealt = sorted(((i + 0.5) / (count // 2), k) for k, (_, count) in enumerate(lines) for i in range(count // 2))
+    contents = list(zip(singles[::2], singles[1::2])) + [(k, k) for _, k in dealt]
+    rows = -(-2 * len(contents) // columns)
+    middle = ((rows + 1) / 2, (columns + 1) / 2)
+    cells = [(r, c) for r in range(1, rows + 1) for c in range(1, columns + 1)]
+    pairs = sorted({tuple(sorted([(r, c), (rows + 1 - r, columns + 1 - c)])) for r, c in cells},
+                   key=lambda pair: ((pair[0][0] - middle[0]) ** 2 + (pair[0][1] - middle[1]) ** 2, pair))
+    contents += [("spare", "spare")] * (len(pairs) - len(contents))
+    plan = {}
+    for (first, second), (a, b) in zip(pairs, contents):
+        plan[first], plan[second] = a, b
+    return plan, rows
+
+
+def c1_array(cell, ax, ay, unit, sw, lines):
+    """C1 core in a ring of dummies, each switch right of its unit.
+
+    A switch's gate drops to its line in the band below its row, and the
+    lines run left to one bus each. Returns the spine of s1, the buses and
+    the ring.
+    """
+    plan, rows = c1_plan(lines, C1_COLUMNS)
+    columns = C1_COLUMNS
     px, py = unit + 5.73, unit + 6.23
-    core = [(r, c) for r in range(1, 5) for c in range(1, 9)]
-    pairs = sorted({tuple(sorted([(r, c), (5 - r, 9 - c)])) for r, c in core},
-                   key=lambda pair: ((pair[0][0] - 2.5) ** 2 + (pair[0][1] - 4.5) ** 2, pair))
-    bits = {}
-    for pair, bit in zip(pairs, PAIR_BITS):
-        bits[pair[0]] = int(bit)
-        bits[pair[1]] = int(bit) if bit != "0" else "spare"
+
+    def line_y(oy, k):
+        return oy - 1.0 - 0.55 * k
+
+    def strip(oy):
+        return oy - 5.8, oy - 5.3
 
     # units, switches and shorted dummies
-    for r in range(6):
-        for c in range(10):
+    for r in range(rows + 2):
+        for c in range(columns + 2):
             ox, oy = ax + c * px, ay + r * py
             cap = cmim(cell, ox, oy, unit, unit)
-            bit = bits.get((r, c))
-            if not isinstance(bit, int):
+            line = plan.get((r, c))
+            if not isinstance(line, int):
                 xm = ox + unit / 2
                 box(cell, "m5", xm - 0.82, oy - 2.3, xm + 0.82, oy - 0.6)
                 box(cell, "topvia1", xm - 0.21, oy - 2.1, xm + 0.21, oy - 1.68)
-                if bit is not None:
+                if line is not None:
                     box(cell, "tm1", xm - 0.82, oy - 2.52, xm + 0.82, oy + unit / 2)
                     continue
 
                 # ring dummies to the nearest substrate tie, so that no plate floats
                 box(cell, "tm1", xm - 0.82, oy - 2.52, xm + 0.82, cap["top"][1] + 1.0)
-                if r == 5:
+                if r == rows + 1:
                     tie = (xm - 0.82, oy + unit + 1.5, xm + 0.82, oy + unit + 2.0)
+                elif r == 0:
+                    tie = (xm - 0.82, ay - 3.0, xm + 0.82, ay - 2.5)
                 else:
-                    tie = (xm - 0.82, ay - 3.0, xm + 0.82, ay - 2.5) if r == 0 else \
-                          (xm - 0.82, oy - 5.3, xm + 0.82, oy - 4.8)
+                    tie = (xm - 0.82, strip(oy)[0], xm + 0.82, strip(oy)[1])
                 box(cell, "m5", tie[0], min(tie[1], oy), tie[2], max(tie[3], oy))
                 stack(cell, tie, "m1", "m5")
                 continue
@@ -644,33 +685,36 @@ def c1_array(cell, ax, ay, unit, sw):
             drain, source, gate = switch["d"], switch["s"], switch["g"]
             stack(cell, drain, "m2", "m5")
             box(cell, "m5", cap["bottom"][2] - 0.1, drain[1], drain[2], drain[3])
-            y_bit = oy - 1.3 - 0.7 * bit
-            box(cell, "m1", gate[0], y_bit - 0.2, gate[0] + 0.4, gate[1])
-            stack(cell, (gate[0], y_bit - 0.2, gate[0] + 0.4, y_bit + 0.2), "m1", "m3")
-            box(cell, "m2", source[2] - 0.6, oy - 5.3, source[2], source[3])
-            cuts(cell, "via1", (source[2] - 0.55, oy - 5.25, source[2] - 0.05, oy - 4.85), 0.19, 0.22)
+            y = line_y(oy, line)
+            box(cell, "m1", gate[0], y - 0.15, gate[0] + 0.4, gate[1])
+            stack(cell, (gate[0], y - 0.15, gate[0] + 0.5, y + 0.15), "m1", "m3")
+            low, high = strip(oy)
+            box(cell, "m2", source[2] - 0.6, low, source[2], source[3])
+            cuts(cell, "via1", (source[2] - 0.55, low + 0.05, source[2] - 0.05, high - 0.05), 0.19, 0.22)
 
     # s1: a TopMetal1 strap along each core row and a spine out at the bottom
-    x_spine = ax + 4 * px + (unit + px) / 2
-    for r in range(1, 5):
+    x_spine = ax + (columns + 1) / 2 * px + unit / 2
+    for r in range(1, rows + 1):
         y = ay + r * py + unit / 2
-        box(cell, "tm1", ax + px, y - 0.82, ax + 8 * px + unit, y + 0.82)
-    spine = box(cell, "tm1", x_spine - 0.82, ay - 8.0, x_spine + 0.82, ay + 4 * py + unit / 2)
+        box(cell, "tm1", ax + px, y - 0.82, ax + columns * px + unit, y + 0.82)
+    spine = box(cell, "tm1", x_spine - 0.82, ay - 8.0, x_spine + 0.82, ay + rows * py + unit / 2)
 
-    # bit lines in the bands below the core rows, buses on the left
+    # gate lines in the bands below the core rows, buses on the left
     buses = []
-    for bit in range(5):
-        x_bus = ax - 2.2 - 0.9 * bit
-        for r in range(1, 5):
-            y = ay + r * py - 1.3 - 0.7 * bit
-            box(cell, "m3", x_bus - 0.2, y - 0.2, ax + 8 * px + unit + 4.0, y + 0.2)
-            stack(cell, (x_bus - 0.2, y - 0.2, x_bus + 0.2, y + 0.2), "m3", "m4")
-        buses.append(box(cell, "m4", x_bus - 0.2, ay + py - 4.3, x_bus + 0.2, ay + 4 * py - 1.1))
+    for k in range(len(lines)):
+        x_bus = ax - 2.2 - 0.9 * k
+        for r in range(1, rows + 1):
+            y = line_y(ay + r * py, k)
+            box(cell, "m3", x_bus - 0.2, y - 0.15, ax + columns * px + unit + 4.0, y + 0.15)
+            stack(cell, (x_bus - 0.2, y - 0.15, x_bus + 0.2, y + 0.15), "m3", "m4")
+        buses.append(box(cell, "m4", x_bus - 0.2, line_y(ay + py, k) - 0.15,
+                         x_bus + 0.2, line_y(ay + rows * py, k) + 0.15))
 
     # substrate ties: a strip at the foot of each band and a ring around
-    ring = tap_ring(cell, (ax - 8.0, ay - 3.0, ax + 9 * px + unit + 2.0, ay + 5 * py + unit + 2.0), "p")
-    for r in range(1, 5):
-        tap_strip(cell, (ring[0], ay + r * py - 5.3, ring[2], ay + r * py - 4.8), "p")
+    ring = tap_ring(cell, (ax - 10.0, ay - 3.0, ax + (columns + 1) * px + unit + 2.0,
+                           ay + (rows + 1) * py + unit + 2.0), "p")
+    for r in range(1, rows + 1):
+        tap_strip(cell, (ring[0], strip(ay + r * py)[0], ring[2], strip(ay + r * py)[1]), "p")
     return dict(spine=spine, buses=buses, ring=ring)
 
 
@@ -678,11 +722,12 @@ def draw_hpf1(lib):
     cell = lib.new_cell("goshrx_hpf1")
     size = HPF1
 
-    # C1 array, ports of the bits on their buses
-    ax, ay = 80.0, 110.0
-    array = c1_array(cell, ax, ay, size["unit"], size["sw"])
-    for bit, bus in enumerate(array["buses"]):
-        label(cell, "m4", bus, f"h1_b{bit}")
+    # C1 array with the band-state units, a port on each line's bus
+    ax, ay = 82.0, 110.0
+    array = c1_array(cell, ax, ay, size["unit"], size["sw"], C1_LINES)
+    buses = {name: bus for (name, _), bus in zip(C1_LINES, array["buses"])}
+    for name, bus in buses.items():
+        label(cell, "m4", bus, name)
     ring = array["ring"]
     label(cell, "m1", (ring[0], ring[3] - 0.5, ring[2], ring[3]), "vss")
 
@@ -736,34 +781,78 @@ def draw_hpf1(lib):
     box(cell, "m3", x_g1 - 0.4, g1[1], x_g1 + 0.4, tab[3])
     box(cell, "m3", x_g1 - 0.4, g1[1], g1[2], g1[3])
 
-    # N1 sink in one row under H1 with XMD2 at its centre
+    # N1 sink in one row under H1 with XMD2 at its centre, ending below the XMO1 ring's left side
     top = y_pg - 1.5
     w, l, ng = size["mo2"]
-    x_mid = centre(mh1["ring"])[0] - 3.0
-    sink = matched_row(cell, x_mid, top - w - 2.85, "n", w, l, mirror_pattern(ng))
+    pattern = mirror_pattern(ng, size["md2"][2])
+    x_mid = ring1[0] + 0.45 - (len(pattern) * (l + 0.38) + 0.30) / 2
+    sink = matched_row(cell, x_mid, top - w - 2.85, "n", w, l, pattern)
     mo2, md2, vss = sink["o"], sink["d"], sink["ring"]
 
-    # n1: H1 drain, XMO2 drains, R1 and the top plate of XCZ
+    # n1: H1 drain and XMO2 drains
     y_n1 = top + 0.9
-    drain = strap_pad(cell, mh1["d"])
-    box(cell, "m3", drain[0], y_n1 - 0.4, drain[2], drain[3])
     pads = [strap_pad(cell, strap) for strap in mo2["d"]]
     for pad in pads:
         box(cell, "m3", pad[0], pad[1], pad[2], y_n1 + 0.4)
-    x_r1 = vss[0] - 5.0
-    n1 = box(cell, "m3", x_r1, y_n1 - 0.4, pads[1][2], y_n1 + 0.4)
-    label(cell, "m3", n1, "n1")
-    r1 = resistor(cell, x_r1, y_n1 - 2.0 - size["r1"][1], "rppd", *size["r1"])
-    stack(cell, r1["b"], "m1", "m3")
-    box(cell, "m3", r1["b"][0], r1["b"][1], r1["b"][0] + 0.8, y_n1)
-    box(cell, "m1", r1["a"][0], r1["a"][1], vss[0] + 0.5, r1["a"][3])
+    pads.append(strap_pad(cell, mh1["d"]))
+    box(cell, "m3", pads[-1][0], y_n1 - 0.4, pads[-1][2], pads[-1][3])
+
+    # N1 network: R1 and its legs down from n1, XCN1 beside them, the switches in one ring below
+    x_ng = vss[0] - 1.2
+    right = x_ng - 6.0
+    y_top = y_n1 - 2.0
+    legs = {}
+    for name, x in (("r1", right - 4.5), ("r1a", right - 9.0), ("r1b", right - 13.5)):
+        w, l = size[name]
+        leg = legs[name] = resistor(cell, x, y_top - l, "rppd", w, l)
+        stack(cell, leg["b"], "m1", "m3")
+        box(cell, "m3", leg["b"][0], leg["b"][1], leg["b"][0] + 0.8, y_n1)
+    side = size["cn1"]
+    x_cn = right - 16.0 - side
+    cn1 = cmim(cell, x_cn, y_n1 - 2.1 - side, side, side)
+    n1_tab = stack(cell, (x_cn + side / 2 - 0.82, y_n1 - 0.82, x_cn + side / 2 + 0.82, y_n1 + 0.82), "m3", "tm1")
+    box(cell, "tm1", n1_tab[0], cn1["top"][3] - 1.0, n1_tab[2], n1_tab[3])
+
+    # switches, each at the vss end of its leg or under XCN1
+    ring_top = y_top - size["r1"][1] - 1.61
+    height = 1.65 + max(size[name][0] for name in ("sr1a", "sr1b", "sn1")) + 1.2
+    ring_n1 = tap_ring(cell, (x_cn - 2.8, ring_top - height, right, ring_top), "p")
+    y_sw = ring_n1[1] + 1.65
+    switches = {}
+    for name, leg in (("sr1a", "r1a"), ("sr1b", "r1b")):
+        w, l, ng = size[name]
+        switch = switches[name] = mos(cell, centre(legs[leg]["a"])[0] - 0.66, y_sw, "n", w, l, ng, partial=True)
+        end, drain = legs[leg]["a"], switch["d"]
+        stack(cell, end, "m1", "m2")
+        box(cell, "m2", centre(drain)[0] - 0.3, drain[1], centre(drain)[0] + 0.3, end[3])
+    w, l, ng = size["sn1"]
+    sn1 = switches["sn1"] = mos(cell, x_cn - 0.3, y_sw, "n", w, l, ng, partial=True)
+    stack(cell, sn1["d"], "m2", "m5")
+    box(cell, "m5", sn1["d"][0], sn1["d"][1], sn1["d"][2], cn1["bottom"][1] + 1.0)
+    for switch in switches.values():
+        jumpers(cell, switch["s"], ring_n1[1])
+    box(cell, "m1", legs["r1"]["a"][0], ring_top - 0.5, legs["r1"]["a"][2], legs["r1"]["a"][3])
+
+    # bh1 and bh3 leave below the ring, bl1 comes down from its bus on Metal4
+    for name, port in (("sr1a", "bh1"), ("sr1b", "bh3")):
+        pad = gate_pad(cell, switches[name], gap=0.6)
+        label(cell, "m3", box(cell, "m3", pad[0], ring_n1[1] - 2.0, pad[2], pad[3]), port)
+    pad = gate_pad(cell, sn1, high="m4", gap=0.6)
+    bus, y_bl = buses["bl1"], y_n1 + 7.0
+    box(cell, "m4", bus[0], y_bl - 0.4, bus[2], bus[1])
+    box(cell, "m4", pad[0], y_bl - 0.4, bus[2], y_bl + 0.4)
+    box(cell, "m4", pad[0], pad[1], pad[2], y_bl + 0.4)
+
+    # XCZ under the network, its top plate up to n1 right of the ring, XRZ to its left
     side = size["cz"]
-    cz = cmim(cell, x_r1 - 4.0 - side - 0.6, y_n1 - 8.0 - side, side, side)
+    x_riser = x_ng - 4.5
+    cz = cmim(cell, x_riser - 1.1 - side, ring_n1[1] - 3.6 - side, side, side)
     plate = (cz["bottom"][2] + 0.5, cz["top"][3] - 1.64, cz["bottom"][2] + 2.14, cz["top"][3])
     box(cell, "tm1", cz["top"][2] - 1.0, plate[1], plate[2], plate[3])
     stack(cell, plate, "m3", "tm1")
     box(cell, "m3", plate[0], plate[1], plate[0] + 0.8, y_n1 + 0.4)
-    box(cell, "m3", plate[0], y_n1 - 0.4, x_r1 + 0.4, y_n1 + 0.4)
+    n1 = box(cell, "m3", n1_tab[0], y_n1 - 0.4, max(rect[2] for rect in pads), y_n1 + 0.4)
+    label(cell, "m3", n1, "n1")
     rz = resistor(cell, cz["bottom"][0] - 4.0, cz["bottom"][3] - 1.0 - size["rz"][1], "rppd", *size["rz"])
     stack(cell, rz["b"], "m1", "m5")
     box(cell, "m5", rz["b"][0], rz["b"][1], cz["bottom"][0] + 1.0, rz["b"][3])
@@ -787,7 +876,6 @@ def draw_hpf1(lib):
             for k, gate in enumerate(mo2["g"])]
     for pad in pads:
         box(cell, "m2", pad[0], y_ng - 0.3, pad[2], pad[3])
-    x_ng = vss[0] - 1.2
     box(cell, "m2", x_ng - 0.3, y_ng - 0.3, pads[1][2], y_ng + 0.3)
     w, l = size["rf2"]
     rf2 = resistor(cell, x_ng - 2.5, y_ng - 1.0 - l, "rppd", w, l)
@@ -854,10 +942,12 @@ def draw_hpf1(lib):
     box(cell, "m3", tied[0], rf1["a"][1], rf1["a"][2], rf1["a"][3])
     label(cell, "m3", ibp, "ibp_h1")
 
-    # XRZ to vss on Metal4 under XCZ
+    # XRZ to vss on Metal4 under XCZ, into the bottom plate of XCF2
     stack(cell, rz["a"], "m1", "m4")
-    box(cell, "m4", rz["a"][0], rz["a"][1], cf2["bottom"][0] + 1.64, rz["a"][3])
-    stack(cell, (cf2["bottom"][0], rz["a"][1] - 0.5, cf2["bottom"][0] + 1.64, rz["a"][3] + 0.5), "m4", "m5")
+    y = max(rz["a"][1], cf2["bottom"][1] + 0.5)
+    box(cell, "m4", rz["a"][0], rz["a"][1], rz["a"][0] + 0.8, y + 0.8)
+    box(cell, "m4", rz["a"][0], y, cf2["bottom"][0] + 1.64, y + 0.8)
+    stack(cell, (cf2["bottom"][0], y, cf2["bottom"][0] + 1.64, y + 0.8), "m4", "m5")
 
     # H1 gate bias: XMGB diode, XRGB to vss, XRG1 into the bottom plate of XCC1
     w, l, ng = size["mgb"]
@@ -885,10 +975,10 @@ def draw_hpf1(lib):
 
     # local substrate ties joined to the array's ring on Metal2
     y_link = ring[1] - 4.0
-    for tie, x in ((mgb["ring"], mgb["ring"][0] + 1.0), (vss, vss[0] + 0.25)):
+    for tie, x in ((mgb["ring"], mgb["ring"][0] + 1.0), (vss, vss[0] + 0.25), (ring_n1, ring_n1[0] + 0.25)):
         box(cell, "m2", x - 0.3, tie[3] - 0.5, x + 0.3, y_link + 0.3)
         cuts(cell, "via1", (x - 0.25, tie[3] - 0.45, x + 0.25, tie[3] - 0.05), 0.19, 0.22)
-    box(cell, "m2", mgb["ring"][0] + 0.7, y_link - 0.3, vss[0] + 0.55, y_link + 0.3)
+    box(cell, "m2", mgb["ring"][0] + 0.7, y_link - 0.3, max(vss[0] + 0.55, ring[0] + 0.5), y_link + 0.3)
     box(cell, "m2", ring[0], y_link - 0.3, ring[0] + 0.5, ring[1] + 0.5)
     cuts(cell, "via1", (ring[0], ring[1] + 0.05, ring[0] + 0.5, ring[1] + 0.45), 0.19, 0.22)
     return cell

@@ -67,8 +67,12 @@ lists its groups from the bottom up.
    * - XRHF, XRSH
      - above the header, hdd reaching them from XMHD on Metal3
 
-goshrx_hpf1 is 195 x 180 um (35,100 um² by its bounding box). The table
-lists its groups from the top down.
+goshrx_hpf1 is 197 x 205 um (40,300 um² by its bounding box). It was
+redrawn for the four band states of H1 and N1, which add 17 units at s1 on
+the lines bl1, bl2 and bl3, the capacitor XCN1 on n1 with its switch on
+bl1, and the legs XR1A and XR1B of R1 with their switches on bh1 and bh3.
+The N1 sink doubled to 74 output fingers at the same time. The table lists
+the groups from the top down.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +81,9 @@ lists its groups from the top down.
    * - Group
      - Placement
    * - C1 array
-     - upper right, the core of 4 x 8 units in a ring of dummy units, the
-       bit lines in the bands between the rows and the bit buses on Metal4
-       at the left
+     - upper right, the core of 6 x 8 units (C1 and the band-state units)
+       in a ring of dummy units, the eight gate lines in the bands between
+       the rows and their buses on Metal4 at the left
    * - XCC1
      - upper left, x on its top plate and g1 tapped at its right edge
    * - XMGB, XRGB, XRG1
@@ -96,38 +100,93 @@ lists its groups from the top down.
        20 um, XRD1 below it, XRF1 down the right and XCF1 at the lower
        right. vdd joins them and the mirror's ring on Metal5
    * - XMO2, XMD2
-     - one row of 43 fingers in a ptap ring under XMH1, n1 on Metal3
-       above the ring, o2 on Metal4 and ng1 on Metal2 below it
-   * - XR1, XCZ, XRZ
-     - left of the sink, XR1 beside its ring and XCZ with XRZ further
-       left
+     - one row of 80 fingers in a ptap ring under XMH1, its right end
+       below the left side of the XMO1 ring, n1 on Metal3 above the ring,
+       o2 on Metal4 and ng1 on Metal2 below it
+   * - XR1, XR1A, XR1B, XCN1
+     - left of the sink, the three resistors hanging straight down from
+       n1 and XCN1 beside them. XSR1A, XSR1B and XSN1 share one ptap ring
+       below, each leg's switch at its vss end and XSN1 under XCN1
+   * - XCZ, XRZ
+     - under the N1 network, the top plate of XCZ reaching n1 on Metal3
+       right of the ring, XRZ at its left
    * - XRO2, XRD2, XRF2, XCF2
-     - under the sink, XRO2 and XRD2 side by side, XRF2 down the left
-       and XCF2 at the bottom
+     - under the sink, XRO2 at the left, XRD2 under XMD2, XRF2 down the
+       left and XCF2 at the bottom
+
+The ports added with the band states are labelled as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Port
+     - Metal
+     - Place
+   * - bl1
+     - Metal4
+     - bus at the left of the array, carried down to the gate of XSN1
+   * - bl2, bl3
+     - Metal4
+     - buses at the left of the array
+   * - bh1, bh3
+     - Metal3
+     - gates of XSR1A and XSR1B, below the N1 switch ring
 
 3. Matching
 -----------
 
-The C1 core is 4 x 8 units in a ring of 28 dummy units. Each pair of units
-placed point-symmetric about the core's centre carries one bit, the pairs
-nearest the centre taking the bits in the order 0, 1, 4, 3, 4, 2, 4, 3,
-4, 3, 4, 2, 4, 3, 4, 4, so every bit has its centroid at the centre. Bit 0
-has one unit, and its partner cell holds a spare unit whose plates are
-shorted to s1. Each switch sits at the right of its own unit, its gate
-dropping to the bit line in the band below the row. The dummies' plates
-are shorted and tied to the nearest substrate tie.
+The C1 core is 6 x 8 cells in a ring of 32 dummy units and holds every
+unit at s1, the five bits and the three band-state groups, each on its own
+gate line. The units of each line are typed into one table at the head of
+the H1 part of the script (C1_LINES), so that a group that changes size is
+a one-line edit. The cells are taken in pairs placed point-symmetric about
+the core's centre, and each line takes whole pairs. The odd units of h1_b0
+and bl2 share the pair nearest the centre, and the other pairs are dealt
+out so that each line has pairs both near the centre and far from it. If
+the units outgrow the core, it gains a row, and the cells left over hold
+spare units with both plates on s1. The table gives each line's units and
+the distance of its centroid from the core's centre.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Line
+     - Units
+     - Centroid off centre (um)
+   * - h1_b0
+     - 1
+     - 8.7
+   * - h1_b1, h1_b2, h1_b3, h1_b4
+     - 2, 4, 8, 16
+     - 0
+   * - bl1
+     - 4
+     - 0
+   * - bl2
+     - 7
+     - 1.2
+   * - bl3
+     - 6
+     - 0
+
+Each switch sits at the right of its own unit, its gate dropping to its
+line in the band below the row. The eight lines are 0.3 um Metal3 at a
+0.55 um pitch, over the substrate strip at the foot of the band. The
+dummies' plates are shorted and tied to the nearest substrate tie.
 
 The inverter's NMOS and PMOS cannot share an active, so they are placed
 symmetric about the X straps instead of interleaved. XMHD sits alone at
 the centre of the header array.
 
 Each mirror of goshrx_hpf1 is one row of equal fingers on one continuous
-diffusion. The diode's finger is at the centre of the row and the
-output's fingers are split evenly about it, so that both devices share
+diffusion. The diode's fingers are at the centre of the row and the
+output's fingers are split evenly about them, so that both devices share
 one centroid. XMD1 and XMO1 have their bulk on vdd and share one ntap
 ring on vdd, and XMD2 and XMO2 share one ptap ring on vss. The table
-gives the rows from left to right, with o for an output finger, d for the
-diode's finger and x for a dummy.
+gives the rows from left to right, with o for an output finger, d for a
+diode finger and x for a dummy.
 
 .. list-table::
    :header-rows: 1
@@ -143,27 +202,29 @@ diode's finger and x for a dummy.
      - 0
    * - XMO2, XMD2
      - 2.8/0.25
-     - x, 18 o, 2 x, d, x, 19 o, x
-     - 0.03 um
+     - x, 37 o, x, 2 d, x, 37 o, x
+     - 0
 
-Neighbouring fingers share their source and drain strips, so the diode's
-source (d1, d2) and drain (ibp_h1, ibn_n1) are parted from the output's
-source (o1, o2) by a dummy on each side rather than by a break in the
-diffusion. The diode's finger then sees the same diffusion on both sides
-as the output's fingers. The dummies at the row ends repeat the net of
-the last strip, which is o1 or o2, and n1 at the right end of the odd
-XMO2 row. Every dummy has its gate on the ring's rail and is contacted
-into the ring above the row. The smaller part of XMO2 has a second dummy
-beside XMD2, which keeps the two centroids within 0.05 um. LVS does not
-drop a dummy whose source and drain are shorted while its gate is on the
-rail, so the schematic lists every dummy (XDUM1_0 to XDUM1_2 and XDUM2_0
-to XDUM2_3).
+Neighbouring fingers share their source and drain strips, so the diode
+is parted from the output by a dummy on each side rather than by a break
+in the diffusion. The diode's fingers then see the same diffusion on both
+sides as the output's fingers. In the XMO1 row the dummies part d1 and
+ibp_h1 from o1. XMD2's two fingers share their drain (ibn_n1) at the
+centre and have d2 on both outer strips, and each part of XMO2 has 37
+fingers, so it starts on o2 and ends on n1. The dummy left of XMD2 then
+parts n1 from d2, and the one right of it parts d2 from o2. The dummies
+at the row ends repeat the net of the last strip, which is o1 at both ends
+of the XMO1 row, and o2 at the left and n1 at the right of the XMO2 row.
+Every dummy has its gate on the ring's rail and is contacted into the ring
+above the row. LVS does not drop a dummy whose source and drain are
+shorted while its gate is on the rail, so the schematic lists every dummy
+(XDUM1_0 to XDUM1_2 and XDUM2_0 to XDUM2_3).
 
 The output's source is strapped on Metal2 over the lower half of the row
 and its drain over the upper half, and each strap is broken where the
 diode's strip shares its half. The diode's drain and gate are joined on
-Metal3 beside its finger, and its source and drain leave downward on
-Metal3. Each pair is degenerated in the ratio of its fingers (XRD1 is 44
+Metal3 right of its gate, and its source and drain leave downward on
+0.3 um Metal3, the source from the left end of its strap. Each pair is degenerated in the ratio of its fingers (XRD1 is 44
 times XRO1 and XRD2 is 37 times XRO2). The o1 net reaches XRO1 through a
 Metal2 plate across the resistor's full width, because wiring in series
 with the 32 ohm of XRO1 shifts the ratio.
@@ -184,7 +245,8 @@ input NMOS, a loss of about 1 % of its gm.
 The table gives the wiring capacitance that ``signoff extract`` reports,
 summed per net from the extracted netlist. CELL.wiring_fF covers every
 net and is dominated by the rail, vdd and hdg (goshrx_lna) and by vss and
-the bit lines (goshrx_hpf1).
+the eight gate lines of the array, which run side by side through every
+band (goshrx_hpf1).
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +257,7 @@ the bit lines (goshrx_hpf1).
      - goshrx_hpf1
    * - CELL.wiring_fF
      - 3071
-     - 836
+     - 1646
    * - x
      - 14.1
      - 12.8
@@ -204,21 +266,24 @@ the bit lines (goshrx_hpf1).
      -
    * - n1
      -
-     - 26.3
+     - 42.3
    * - s1
      -
-     - 88.0
+     - 116.5
    * - g1
      -
-     - 49.5
+     - 50.0
 
-Of the 88 fF on s1, 30 fF goes to vss and 28 fF to the 31 switch nodes
-(0.7 to 1.3 fF each, beside each unit's 59 fF). Both add to the array's
-offset.
+Of the 117 fF on s1, 38 fF goes to vss and 44 fF to the 48 switch nodes
+(0.7 to 1.2 fF each, beside each unit's 59 fF). Both add to the array's
+offset. Of the 42 fF on n1, 19 fF goes to vss and 10 fF to o2, whose
+Metal4 runs under the doubled sink.
 
 The block benches compare the schematic with the extracted cell. The
 lna_block bench is the LNA alone with bench bias of 20 uA on each line
-and 0.53 pF on X. The hpass bench is H1 at code 8 with hr_band high bias.
+and 0.53 pF on X. The hpass bench is H1 at code 8 in band state 3, with
+the state-3 bias and N1 held at 0.30 V. The lna_block figures were not
+rerun, because goshrx_lna is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -237,12 +302,13 @@ and 0.53 pF on X. The hpass bench is H1 at code 8 with hr_band high bias.
      - -15.25, -14.85
      - -12.13, -11.87
    * - hpass.h1_lead_deg
-     - 51.16, 50.86
-     - 41.20, 41.84
-     - 52.97, 52.66
+     - 51.74, 50.81
+     - 37.59, 38.39
+     - 54.04, 52.99
 
 The table gives the top-level benches at tt with goshrx_lna extracted and
-every other block schematic, against the whole schematic.
+every other block schematic, against the whole schematic. It predates the
+band states and was not rerun with this drawing.
 
 .. list-table::
    :header-rows: 1
@@ -319,12 +385,47 @@ XRO1 into XRF1
   ends merged o1 with pg1 and failed Sal.e, CntB.a1 and Rppd.c. XRO1 and
   XCF1 are now placed so that 1.7 um is left between the resistors.
 
+XMH1 drain off n1
+  When the sink grew to 80 fingers and moved left, the n1 bar still ended
+  at the sink's right drain pad, short of the XMH1 drain, and LVS found n1
+  without its PMOS drain. The bar now runs to the furthest pad on n1.
+
+Dummies of the two-finger diode
+  With XMD2 on two fingers the left part of XMO2 ends on n1, so the
+  dummies beside the diode part n1 from d2 and d2 from o2. LVS matched once
+  the XDUM2 lines of the schematic were rewritten to the drawn row.
+
+Metal2 under the minimum area at the gate lines
+  The via stack from each switch's gate onto its line was 0.4 by 0.3 um,
+  which leaves 0.12 um² of Metal2 and failed M2.d at all 48 switches. The
+  stacks are now 0.5 um long.
+
+Gate line beside the dummy ties
+  The lowest of the eight lines ran 0.23 um from the Metal3 of the side
+  dummies' tie stacks, under the 0.24 um that M3.e asks of a wide line
+  over a parallel run of more than 1 um. The substrate strips moved down
+  0.07 um.
+
+Tie link short of the array's ring
+  The Metal2 link of the local substrate ties ended at the sink's ring,
+  which now lies left of the array's ring, so the rings of the sink, of
+  XMGB and of the N1 switches reached vss only through the substrate.
+  Magic's match passed, but the sign-off LVS check refused XSN1 as fed
+  through the substrate. The link now runs on to the array's ring.
+
+XRZ below XCF2
+  With XCZ lowered under the N1 network, the foot of XRZ fell below the
+  bottom plate of XCF2, so its Metal4 to vss would have ended beside the
+  plate. It was seen on the plot before any check ran, and the Metal4 now
+  steps up into the plate.
+
 6. Kit traps
 ------------
 
 Every finger is at least 2 um wide, so the PCells' contact trap below
 0.3 um does not arise. The ntap rings carry no nBuLay, so NBL.a does not
 apply to them. Resistors use square contacts (no ContBar) and are drawn
-straight (XRGB too, at 27.42 um), so no bend correction applies, and
+straight (XRGB at 27.42 um and XR1 at 15.8 um too), so no bend correction
+applies, and
 rppd and rhigh carry EXTBlock, rhigh with both nSD and pSD. The
 capacitors have no guard ring, so each one extracts as a cap_cmim.
