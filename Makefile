@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps gmid reach layout extract layout-plot run test unit signoff sim crossed fit plots clean
 
-all: gmid reach layout extract
+all: gmid layout extract
 
 # Python packages the project imports
 deps:
@@ -73,7 +73,7 @@ sim: deps extract
 # design notes record the results
 CROSSED := ss_hot_low,ff_cold_low,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 crossed: deps extract
-	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass model trim range \
+	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass states model trim grid \
 	  --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 clean:

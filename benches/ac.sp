@@ -17,17 +17,19 @@ Rs    src   port  50 noisy=0
 Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
-Xdut  rfin out vdd 0 hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
+Xdut  rfin out vdd 0 hr_en hr_band0 hr_band1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
 +     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 goshrx_top
 Xload out  mix 0 mixer_load
 
 * control levels, set per case in the control block
 Ven   en   0 0
-Vband band 0 0
+Vband0 band0 0 0
+Vband1 band1 0 0
 Vh1   h1   0 0
 Vh2   h2   0 0
 Ren   en   hr_en   1k
-Rband band hr_band 1k
+Rband0 band0 hr_band0 1k
+Rband1 band1 hr_band1 1k
 R1b0  h1   h1_b0   1k
 R1b1  h1   h1_b1   1k
 R1b2  h1   h1_b2   1k
@@ -53,11 +55,13 @@ set sub_in_off_ma = none
 set sub_in_on_ma = none
 
 * --------------------------------------------------------------------------
-* Rejection off, both bands
+* Rejection off, every band state
 * --------------------------------------------------------------------------
 alter ven dc = 0
-foreach band_level 0 $high
-  alter vband dc = $band_level
+foreach band1_level 0 $high
+foreach band0_level 0 $high
+  alter vband0 dc = $band0_level
+  alter vband1 dc = $band1_level
   op
   if v(xdut.xcore.ibn_lna) < 0.25 | v(vdd) - v(xdut.xcore.ibp_lna) < 0.25
     set running = 0
@@ -76,13 +80,16 @@ foreach band_level 0 $high
     set s11_off_db = "$&worst"
   end
 end
+end
 
 * --------------------------------------------------------------------------
-* Rejection on, corner codes, both bands
+* Rejection on, corner codes, every band state
 * --------------------------------------------------------------------------
 alter ven dc = $high
-foreach band_level 0 $high
-  alter vband dc = $band_level
+foreach band1_level 0 $high
+foreach band0_level 0 $high
+  alter vband0 dc = $band0_level
+  alter vband1 dc = $band1_level
   foreach h1_level 0 $high
     alter vh1 dc = $h1_level
     foreach h2_level 0 $high
@@ -102,8 +109,9 @@ foreach band_level 0 $high
     end
   end
 end
+end
 
-* SUB currents are those of the last case in each group (hr_band high)
+* SUB currents are those of the last case in each group (band state 3)
 if $running = 0
   echo "reference not running"
   quit 1

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from goshrx import measure, spice, trimsearch  # noqa: E402
+from goshrx import measure, model, spice, trimsearch  # noqa: E402
 from goshrx.fixture import fixture, frequency_label, reference_check  # noqa: E402
 
-WANTED = [(0.5e9, 0), (1.0e9, 1), (1.6e9, 1)]
+WANTED = [(f1, model.band_for(f1)) for f1 in (0.5e9, 1.0e9, 1.6e9)]
 OUTPUT = "curves.csv"
 NOISE_OUTPUT = "curves_nf.csv"
 SUPPLY_OUTPUT = "curves_supply.csv"
@@ -83,9 +83,10 @@ def main():
     corner = trimsearch.fitted_corner(env)
     rings = trimsearch.ring_codes(WANTED, corner, env=env, name="curves_ring")
 
-    # rejection off in both bands, since hr_band also sets the SUB current, then each trimmed pair
+    # rejection off in the lowest and highest band states, whose SUB header
+    # currents differ most, then each trimmed pair
     states = {"off": run_state("curves_off", env, 0, 0, 0, 0),
-              "off_high": run_state("curves_off_high", env, 0, 0, 0, 1)}
+              "off_high": run_state("curves_off_high", env, 0, 0, 0, model.STATES - 1)}
     for (f1, band), ring in zip(WANTED, rings):
         label = frequency_label(f1)
         states[label] = run_state(f"curves_{label}", env, ring["h1"], ring["h2"], 1, band)

@@ -14,7 +14,7 @@ PARAMETER_FILE = "parameters.json"
 
 def main():
     env = spice.environment()
-    fit_pairs = {band: modelfit.fit_pairs(band) for band in (0, 1)}
+    fit_pairs = {band: modelfit.fit_pairs(band) for band in modelfit.STATES}
     check_pairs = modelfit.agreement_pairs()
 
     # fit from device values and the H path in place at the fit codes

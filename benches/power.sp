@@ -1,6 +1,6 @@
-goshrx supply power from a transient, rejection on, hr_band high
+goshrx supply power from a transient, rejection on, band state 3
 * ==========================================================================
-* power.sp   supply power, rejection on, hr_band high
+* power.sp   supply power, rejection on, band state 3
 * ==========================================================================
 .include cells/goshrx_top.spice
 .include cells/mixer_load.spice
@@ -16,15 +16,16 @@ Rs    src   port  50
 Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
-Xdut  rfin out vdd 0 hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
+Xdut  rfin out vdd 0 hr_en hr_band0 hr_band1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
 +     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 goshrx_top
 Xload out  mix 0 mixer_load
 
-* rejection on, hr_band high, codes 16/16
+* rejection on, band state 3, codes 16/16
 Vhi   hi 0 {vdd}
 Vlo   lo 0 0
 Ren   hi hr_en   1k
-Rband hi hr_band 1k
+Rband0 hi hr_band0 1k
+Rband1 hi hr_band1 1k
 R1b0  lo h1_b0 1k
 R1b1  lo h1_b1 1k
 R1b2  lo h1_b2 1k

@@ -17,17 +17,19 @@ Rs    src   port  50 noisy=0
 Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
-Xdut  rfin out vdd 0 hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
+Xdut  rfin out vdd 0 hr_en hr_band0 hr_band1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
 +     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 goshrx_top
 Xload out  mix 0 mixer_load
 
 * control levels, set per case in the control block
 Ven   en   0 0
-Vband band 0 0
+Vband0 band0 0 0
+Vband1 band1 0 0
 Vh1   h1   0 0
 Vh2   h2   0 0
 Ren   en   hr_en   1k
-Rband band hr_band 1k
+Rband0 band0 hr_band0 1k
+Rband1 band1 hr_band1 1k
 R1b0  h1   h1_b0   1k
 R1b1  h1   h1_b1   1k
 R1b2  h1   h1_b2   1k
@@ -48,9 +50,10 @@ set running = 1
 set vdd_gain_db = -1e9
 set mix_gain_db = -1e9
 
-* rejection off, then on at codes 0/0 and 31/31, each in both bands
+* rejection off, then on at codes 0/0 and 31/31, each in every band state
 foreach en_level 0 $high
-  foreach band_level 0 $high
+  foreach band1_level 0 $high
+  foreach band0_level 0 $high
     foreach code_level 0 $high
       set skip = 0
       if $en_level = 0 & $code_level <> 0
@@ -58,7 +61,8 @@ foreach en_level 0 $high
       end
       if $skip = 0
         alter ven dc = $en_level
-        alter vband dc = $band_level
+        alter vband0 dc = $band0_level
+        alter vband1 dc = $band1_level
         alter vh1 dc = $code_level
         alter vh2 dc = $code_level
         op
@@ -78,6 +82,7 @@ foreach en_level 0 $high
         end
       end
     end
+  end
   end
 end
 

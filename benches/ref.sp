@@ -1,4 +1,4 @@
-goshrx reference line regulation, rejection on, hr_band high
+goshrx reference line regulation, rejection on, band state 3
 * ==========================================================================
 * ref.sp   reference current against supply, bias line sensitivity
 * ==========================================================================
@@ -16,15 +16,16 @@ Rs    src   port  50 noisy=0
 Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
-Xdut  rfin out vdd 0 hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
+Xdut  rfin out vdd 0 hr_en hr_band0 hr_band1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
 +     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 goshrx_top
 Xload out  mix 0 mixer_load
 
-* rejection on, hr_band high, codes 16/16
+* rejection on, band state 3, codes 16/16
 Vhi   hi 0 {vdd}
 Vlo   lo 0 0
 Ren   hi hr_en   1k
-Rband hi hr_band 1k
+Rband0 hi hr_band0 1k
+Rband1 hi hr_band1 1k
 R1b0  lo h1_b0 1k
 R1b1  lo h1_b1 1k
 R1b2  lo h1_b2 1k
@@ -55,14 +56,23 @@ set block = ( $dev_ref
 + @n.xdut.xcore.xbias.xmp3.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xbias.xmsu.nsg13_lv_pmos[ids]
 + $dev_plna $dev_psub $dev_ph1
-+ @n.xdut.xcore.xbias.xmoh1d.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmosb1.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmosb3.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmoh11.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmoh13.nsg13_lv_nmos[ids]
 + $dev_nlna $dev_nsub $dev_nh1g $dev_nn1 $dev_nh2 $dev_nh2g
-+ @n.xdut.xcore.xbias.xmoh1gd.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmon1d.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmoh2d.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmoh2gd.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh1g1.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh1g3.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmon1l.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmon11.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmon13.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh21.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh23.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh2g1.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh2g3.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xbias.xmoswb.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmoswd.nsg13_lv_pmos[ids] )
++ @n.xdut.xcore.xbias.xmosw1.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmosw3.nsg13_lv_pmos[ids] )
 save vdd vsup xdut.xcore.ibn_lna xdut.xcore.ibp_lna $block
 
 op

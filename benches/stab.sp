@@ -17,7 +17,7 @@ Rs    src   port  50 noisy=0
 Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
-Xdut  rfin out vdd 0 hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
+Xdut  rfin out vdd 0 hr_en hr_band0 hr_band1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
 +     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 x fb fbs goshrx_loop
 Xload out  mix 0 mixer_load
 
@@ -30,11 +30,13 @@ Iprobs 0   out dc 0 ac 0
 
 * control levels, set per case in the control block
 Ven   en   0 0
-Vband band 0 0
+Vband0 band0 0 0
+Vband1 band1 0 0
 Vh1   h1   0 0
 Vh2   h2   0 0
 Ren   en   hr_en   1k
-Rband band hr_band 1k
+Rband0 band0 hr_band0 1k
+Rband1 band1 hr_band1 1k
 R1b0  h1   h1_b0   1k
 R1b1  h1   h1_b1   1k
 R1b2  h1   h1_b2   1k
@@ -68,9 +70,10 @@ set small_lna_port = 1
 set small_lna_open = 1
 set small_sub = 1
 
-* rejection off in both bands, then on at the corner codes in both bands
+* rejection off in every band state, then on at the corner codes in every band state
 foreach en_level 0 $high
-  foreach band_level 0 $high
+  foreach band1_level 0 $high
+  foreach band0_level 0 $high
     foreach h1_level 0 $high
       foreach h2_level 0 $high
         set skip = 0
@@ -79,7 +82,8 @@ foreach en_level 0 $high
         end
         if $skip = 0
           alter ven dc = $en_level
-          alter vband dc = $band_level
+          alter vband0 dc = $band0_level
+          alter vband1 dc = $band1_level
           alter vh1 dc = $h1_level
           alter vh2 dc = $h2_level
 
@@ -200,6 +204,7 @@ foreach en_level 0 $high
         end
       end
     end
+  end
   end
 end
 alter rs = 50

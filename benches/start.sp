@@ -1,4 +1,4 @@
-goshrx start-up from a supply ramp, rejection on, hr_band high
+goshrx start-up from a supply ramp, rejection on, band state 3
 * ==========================================================================
 * start.sp   bias and supply settling after VDD ramps of 1 and 100 us
 * ==========================================================================
@@ -18,15 +18,16 @@ Rs    src   port  50 noisy=0
 Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
-Xdut  rfin out vdd 0 hr_en hr_band h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
+Xdut  rfin out vdd 0 hr_en hr_band0 hr_band1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4
 +     h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 goshrx_top
 Xload out  mix 0 mixer_load
 
-* rejection on, hr_band high, codes 16/16, driven from the same ramp
+* rejection on, band state 3, codes 16/16, driven from the same ramp
 Vhi   hi 0 pwl(0 0 {tramp} {vdd})
 Vlo   lo 0 0
 Ren   hi hr_en   1k
-Rband hi hr_band 1k
+Rband0 hi hr_band0 1k
+Rband1 hi hr_band1 1k
 R1b0  lo h1_b0 1k
 R1b1  lo h1_b1 1k
 R1b2  lo h1_b2 1k
@@ -39,24 +40,31 @@ R2b3  lo h2_b3 1k
 R2b4  hi h2_b4 1k
 
 .control
-* output devices that conduct in this mode
-* The swap feed (xmoswb, xmoswd) is off with rejection on and carries only
-* leakage, which has no meaningful 2 % band.
+* output devices that conduct in this mode (state 3)
+* The swap feed (xmoswb, xmosw1, xmosw3) and the N1 sink's state-0 group
+* (xmon1l) are off and carry only leakage, which has no meaningful 2 % band.
 set currents = ( vsup#branch
 + @n.xdut.xcore.xbias.xmolna.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xbias.xmosub.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmosb1.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmosb3.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xbias.xmoh1b.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xbias.xmoh1d.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmoh11.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xbias.xmoh13.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xbias.xmolnap.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xbias.xmosubp.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xbias.xmoh1gb.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh1g1.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh1g3.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xbias.xmon1b.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmon11.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmon13.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xbias.xmoh2b.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh21.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh23.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xbias.xmoh2gb.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmoh1gd.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmon1d.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmoh2d.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xbias.xmoh2gd.nsg13_lv_pmos[ids] )
++ @n.xdut.xcore.xbias.xmoh2g1.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xbias.xmoh2g3.nsg13_lv_pmos[ids] )
 
 * both ramps
 set settle_all = 0

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from goshrx import measure, model, modelfit, spice, trimsearch  # noqa: E402
 from goshrx.fixture import fixture, reference_check  # noqa: E402
 
-POINTS = [("0g5", 0.5e9, 0), ("1g0", 1.0e9, 1), ("1g6", 1.6e9, 1)]
+POINTS = [(label, f1, model.band_for(f1)) for label, f1 in (("0g5", 0.5e9), ("1g0", 1.0e9), ("1g6", 1.6e9))]
 NOISE_HZ = 0.8e9
 NOISE_BAND = model.band_for(NOISE_HZ)
 NOISE_FILE = "trim_noise.txt"
@@ -22,9 +22,10 @@ HPF1_ROLES = [
     ("n1_sink",   {"o2", "d2", "ng1", "ibn_n1"}),
 ]
 HPF1_LOADS = [
-    ("r1", {"n1", "vss"}),
+    ("r1", {"n1"}),
     ("rz", {"nz", "vss"}),
 ]
+R1_LEG_GATES = {"bh1", "bh3"}
 
 # noise groups of the other blocks, by instance path below xdut.xcore
 GROUPS = [
@@ -43,9 +44,12 @@ def hpf1_role(instance, cell):
     for label, nets in HPF1_ROLES:
         if nets & set(nodes):
             return label
+    # R1 is its base resistor and every leg that hangs from N1, with the legs' switches
     for label, nets in HPF1_LOADS:
-        if device.startswith("rppd") and set(nodes) == nets:
+        if device.startswith("rppd") and nets <= set(nodes) and (label != "r1" or "nz" not in nodes):
             return label
+    if device == "sg13_lv_nmos" and nodes[1] in R1_LEG_GATES:
+        return "r1"
     return "h1"
 
 
@@ -114,7 +118,7 @@ def noise_figure(h1, h2, env):
 
 def main():
     env = spice.environment()
-    corner = trimsearch.fitted_corner(env)
+    corner, table = trimsearch.fitted_corner(env, with_table=True)
     figures = {}
     headroom = []
 
@@ -148,6 +152,10 @@ def main():
     figures["h2_code_0g8"] = ring["h2"]
     figures["loss_0g8_db"] = ring["loss_db"]
     figures["h1_headroom_v"] = min(headroom)
+    # saturation margins of the H path's sources and sinks over every band state (block run)
+    for label, margin in table["margins"].items():
+        figures[f"margin_{label}_v"] = margin
+    figures["source_headroom_v"] = min(table["margins"][label] for label in ("src1", "snk1", "snk2"))
     for label, share in shares.items():
         figures[f"noise_{label}_pct"] = share
 

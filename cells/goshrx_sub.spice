@@ -5,11 +5,12 @@
 
 * header, mirror of ibp_sub
 * The header carries the NMOS current and the H2 or swap sink current drawn
-* from OUT, 2.2 mA at tt.
+* from OUT, 2.4 to 4.0 mA at tt as the band state sets H2's current, so the
+* NMOS keeps 1.3 mA in every state.
 XRSH  ibp_sub hdd  vss  rppd w=1u l=19u                          $ 5 kohm, pin 0.1 V below the diode
-XMHD  hdd   hdd   vdd  vdd  sg13_lv_pmos w=40u l=1u ng=4          $ gm/ID 15 at 20 uA, 1/110 of XMH
+XMHD  hdd   hdd   vdd  vdd  sg13_lv_pmos w=50u l=1u ng=5          $ gm/ID 15 at 22 uA, 1/110 of XMH
 XRHF  hdd   hdg   vss  rhigh w=1u l=15u                           $ 20 kohm into 40 pF of XMH gate
-XMH   rail  hdg   vdd  vdd  sg13_lv_pmos w=4400u l=1u ng=440      $ gm/ID 15, 2.2 mA, gds 0.25 mS at 0.4 V
+XMH   rail  hdg   vdd  vdd  sg13_lv_pmos w=5500u l=1u ng=550      $ gm/ID 15 at 2.4 mA, saturated to 4.0 mA at slow_cold
 
 * rail decoupling
 XMDC  vss   rail  vss  vss  sg13_lv_nmos w=400u l=5u ng=40        $ 25 pF in inversion
@@ -36,5 +37,5 @@ XCN   x     gn    cap_cmim w=26u l=26u                            $ 1 pF, ten ti
 
 * inverter
 XMN   out   gn    vss  vss  sg13_lv_nmos w=96u l=0.13u ng=24      $ gm/ID 13, 1.2 mA, 14 mS
-XMP   out   gp    rail rail sg13_lv_pmos w=96u l=0.13u ng=24      $ gm/ID 6, 2.2 mA, 13 mS
+XMP   out   gp    rail rail sg13_lv_pmos w=96u l=0.13u ng=24      $ gm/ID 6, 2.4 to 4.0 mA, 14 to 20 mS
 .ends goshrx_sub

@@ -300,3 +300,63 @@ and 13 fF at X in goshrx_hpf1. The gain and noise changes were not split
 further between the nets. The rejection at a null
 moves by several dB with any small change of the H path, so its change
 says little beyond that both stay far above 15 dB.
+
+6. Band states
+--------------
+
+The failures below were met while the H path went from one band bit to
+four band states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the release the noise figure with rejection on reached 8.6 to
+       9.1 dB from 1.0 to 2.0 GHz.
+     - The high band's H2 current came through the SUB header, which left
+       the SUB NMOS at 0.5 mA and g_sub at 10 mS, so H1 sat at code 0 far
+       below its corner and passed its source's and the N1 sink's noise
+       at full strength (69 % of the output noise at 1.0 GHz).
+     - The SUB header carries H2's current on top of a SUB NMOS current
+       that no state changes, so every state works against the same
+       g_sub and H1 sits nearer its corner.
+   * - The grid bench stopped with "5.2e+08 Hz is not in the sweep".
+     - The code sweep ran on a 0.1 GHz grid, which holds no state edge.
+     - The sweep runs on a 0.02 GHz grid from 0.4 to 6.0 GHz, and every
+       state edge and its 3f1 lie on it.
+   * - The states bench read every figure as an invalid expression.
+     - Vectors made before an operating point live in that analysis's
+       plot, which the next analysis replaces.
+     - The design currents sit in the const plot and each state's errors
+       in shell variables.
+   * - With the redrawn goshrx_hpf1 extracted, rejection at 0.5 GHz fell
+       to 14.2 dB at tt, against 18.7 dB with its schematic.
+     - The layout adds wiring at N1 (29 fF with the doubled sink row), at
+       S1 (116 fF) and between the control lines. With only the extracted
+       capacitance removed the same code scan gave 17.8 dB, without N1's
+       alone 16.0 dB. The H path in place lost about 15 % of its gain, so
+       the null was out of reach at the states' upper edges.
+     - Every H current was raised by a quarter and state 3's by a further
+       tenth (12.5 mW at tt in state 3), which brought rejection at
+       0.5 GHz back to 19.9 dB at tt.
+   * - The logic bench failed 34 cases at 0.52 and 0.76 GHz and at
+       2.0 GHz at fast_hot, each ending within 0.7 dB of a map whose best
+       was 14.6 to 15.3 dB.
+     - The fitted model's maps at the upper edges of states 0 and 1 and at
+       2.0 GHz at fast_hot stay just under 15 dB.
+     - The state edges moved to 0.50, 0.70 and 1.10 GHz, where the model's
+       worst edge is 15.3 dB, and state 3 runs 8 % more H current.
+   * - The H1 source line of the bias block read 6.8 % high in every
+       state.
+     - Groups of 1.25 units were drawn as fingers of 6.25 um against the
+       5 um unit, and the narrow-width effect of the long-L sinks gave the
+       wider fingers more current per micron.
+     - The H1 groups are whole units of 5 um fingers, and other groups
+       keep their fingers within 1.2 um of the unit (band_lines at most
+       2.9 % at tt).
+   * - The model bench stopped with a key error in the band-state loop.
+     - The bench still listed the fit pairs of two bands.
+     - It takes the states from the fit (modelfit.STATES).

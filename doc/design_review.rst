@@ -387,3 +387,107 @@ change was not taken, and the split stays at 0.9 GHz.
      - The noise of goshrx_hpf1 is grouped by the nets each device
        touches, and an empty group stops the bench.
      - trim.noise_*_pct
+
+6. Review of the band states
+----------------------------
+
+The arrangement of four band states (reach notes, section 7) was reviewed
+before any transistor of it was drawn, by a reviewer who had no part in
+it and who got the specification, the plan and the change. The reviewer
+built each state on the release's circuit in a separate clone (bias lines
+scaled, R1 set by its length, the capacitor groups added with their
+switches, goshrx_lna and goshrx_hpf1 extracted), swept and climbed the
+codes at tt, slow_cold and fast_hot with the wanted loss held between -1
+and 3 dB, ran .noise at the pair found, and timed the existing benches.
+The table gives each failing case, its severity, the fix taken and the row
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The R1 legs of states 1 and 3, sized with switches for 2 % of R1 at
+       slow_cold (55 and 22 um), hang their open drains on N1 in state 0.
+       At slow_cold rejection at 0.5 GHz falls from 17.5 to 14.9 dB and at
+       0.52 GHz from 16.5 to 14.2 dB.
+     - high
+     - Each leg's switch is a sixth of its leg at slow_cold (6.5 and
+       2.6 um), so an open leg adds 4 and 2 fF behind its resistor. The
+       fit and the study take the open legs as capacitance at N1.
+     - rejection_0g5 at slow_cold and on the samples, range_edges
+   * - 34
+     - The model's band edges (0.56, 0.80 and 1.17 GHz) and the study's
+       (0.52, 0.75 and 1.12 GHz) differed, so f1 of 0.53 to 0.56 GHz was
+       trimmed in state 0, which reaches 14.96 dB there at slow_cold.
+     - high
+     - The edges are defined once, in the model (0.52, 0.76 and
+       1.12 GHz, each with its 3f1 on the benches' 0.02 GHz grid), and
+       the study, the benches, the logic testbench and the search bench
+       read them.
+     - range_edges (grid bench at both edges of every state),
+       logic_bench
+   * - 35
+     - The N1 sink in state 3 leaves 0.135 V against a saturation voltage
+       of 0.20 V, so its output conductance is 1.9 to 2.1 mS against the
+       study's 0.6 to 1.3 mS. In state 0 the 2.09 kohm R1 turns the
+       mismatch of H1's and the sink's currents into 0.03 V of N1 spread,
+       with the sink in triode on 20 of 30 draws.
+     - medium
+     - The sink row is doubled (74 fingers, a two-finger diode) with 36 ohm
+       of degeneration, and its line takes H1's current less 0.3 V over R1
+       in every state. The study scales the sink from its own current.
+     - source_headroom and source_headroom_mismatch (trim bench)
+   * - 36
+     - The noise figure at 2.0 GHz in state 3 reads 4.96, 5.12 and
+       4.86 dB at tt, slow_cold and fast_hot, against 4.61, 4.48 and
+       4.54 dB in the study, because the SUB PMOS runs at up to 3.3 mA
+       (23 to 27 % of the output noise).
+     - medium
+     - The study scales the SUB PMOS's share of the main path's noise
+       with the header current, and the noise figure is judged on
+       transistors at every grid f1 by .noise.
+     - noise_figure_grid (grid bench)
+   * - 37
+     - The transistors' best pair sits less than 2 LSB from a stop at 12
+       of 24 state edges, and the study leaves out the open groups'
+       capacitance (up to 85 fF at S1 and 66 fF at S2) and the wiring of
+       the 17 new units at S1.
+     - medium
+     - The study and the fit carry the open groups and their wiring, and
+       the group sizes were searched again in the study. The code margin
+       stays short at the states' edges, where the swing of the null and
+       the corners together exceed a 5-bit array (reach notes, section
+       7.3).
+     - code_margin (listed in signoff/pending)
+   * - 38
+     - The H1 source mirror in state 3 at slow_cold keeps -0.011 V of
+       saturation margin.
+     - low
+     - H1's gate line rises only to 126 mV in state 3 (not with H1's
+       current), which gives the source the difference.
+     - source_headroom, h1_headroom
+   * - 39
+     - The SUB header's steps (0.55 mA) differ from H2's (0.67 mA), so
+       the SUB NMOS runs at 1.19 mA in state 2 against 1.31 mA elsewhere.
+     - low
+     - The header's groups are 1.22 and 0.8 units, each step as H2's.
+     - band_lines (states bench)
+   * - 40
+     - The study tool stopped with a key error on the release table,
+       which has no noise table.
+     - low
+     - The tool reads the release table through its own loader.
+     - python3 tools/reach.py --release, run for the reach notes
+
+The reviewer found these sound: the settling of every line and gate
+filter after a band change (within 4 us at slow_cold, against 20 us of
+WAIT_MODE), the decode in the RTL, power in state 3 (11.0 to 11.2 mW at
+tt), supply gain in state 3 (-13.9 dB at slow_cold), the bias-line
+switches (at most 0.07 V) and cascode margins, and the CI time (14 to 18
+minutes on 8 cores, func_full at tt on the critical path).

@@ -17,12 +17,15 @@ def frequency_label(f1_hz):
 
 
 def levels(h1, h2, enable=None, band=None):
-    """Logic level of each control pin: hr_en and hr_band where given, then the code bits."""
+    """Logic level of each control pin: hr_en and the band state's two bits where given, then the code bits."""
     found = {}
     if enable is not None:
         found["hr_en"] = enable
     if band is not None:
-        found["hr_band"] = band
+        if not 0 <= band < 4:
+            raise ValueError(f"band state {band} outside 0 to 3")
+        found["hr_band0"] = band & 1
+        found["hr_band1"] = band >> 1
     for bit, value in enumerate(code_bits(h1)):
         found[f"h1_b{bit}"] = value
     for bit, value in enumerate(code_bits(h2)):
@@ -36,7 +39,7 @@ def alter_lines(vdd, h1, h2, enable=None, band=None):
 
 
 def controls(vdd, h1, h2, enable, band):
-    """Sources for hr_en, hr_band and the code bits, each through 1 kohm."""
+    """Sources for hr_en, the band bits and the code bits, each through 1 kohm."""
     lines = []
     for pin, value in levels(h1, h2, enable, band).items():
         lines.append(f"V{pin} drv_{pin} 0 {vdd * value:g}")
@@ -63,7 +66,7 @@ Rs    src   port  50 noisy=0
 Cblk  port  rfin  10n
 XCpad rfin  0     cparasitic c=100f
 
-Xdut  rfin out vdd 0 hr_en hr_band {pins} goshrx_top
+Xdut  rfin out vdd 0 hr_en hr_band0 hr_band1 {pins} goshrx_top
 Xload out  mix 0 mixer_load
 
 * enables and codes

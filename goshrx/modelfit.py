@@ -28,16 +28,23 @@ STEP_HZ = 3e9
 # sweeps: the main path on a 0.1 GHz grid, the H path in place on a 0.3 GHz grid
 MAIN_SWEEP = (57, 0.4e9, 6.0e9)
 H_SWEEP = (20, 0.3e9, 6.0e9)
-FIT_HZ = {0: (0.3e9, 3.0e9), 1: (model.BAND_SPLIT_HZ, 6.0e9)}
-BAND_HZ = {0: [1.5e9], 1: [3.0e9, 4.8e9]}
-FIT_CODES = [0, 1, 2, 4, 8, 12, 16, 31]
-FIT_CODES_HIGH = [0, 1, 4, 16, 31]
-NULL_PAIRS = {0: [(24, 24), (20, 4)], 1: [(0, 8), (2, 8), (2, 20), (2, 28)]}
-MAX_EVALUATIONS = 60
+STATES = range(model.STATES)
+# agreement points: 3f1 of the rows' wanted frequencies and of one f1 in state 1
+AGREEMENT_F1_HZ = [0.5e9, 0.6e9, 1.0e9, 1.6e9]
+# every code of the arrays' own shape in state 0, fewer in the other states,
+# which add only their transconductances and switched parts
+FIT_CODES = {0: [0, 1, 2, 4, 8, 12, 16, 31], 1: [0, 4, 16, 31], 2: [0, 4, 16, 31], 3: [0, 1, 4, 16, 31]}
+NULL_PAIRS = {0: [(24, 24), (8, 8)], 1: [(24, 24), (10, 8)], 2: [(20, 20), (8, 8)], 3: [(12, 12), (4, 4)]}
+MAX_EVALUATIONS = 80
 
 # bias lines of the H path, in the order of the cell ports
 LINES = ["ibp_h1", "ibn_h1g", "ibn_n1", "ibn_h2", "ibn_h2g"]
-DEVICE_VALUES = ["gm", "gds", "gmb", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "cdb", "csb", "vdss"]
+# band-state lines: low lines are high below their state, high lines from it on
+LOW_LINES = ["bl1", "bl2", "bl3"]
+HIGH_LINES = ["bh1", "bh3"]
+DEVICE_VALUES = ["gm", "gds", "gmb", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "cdb", "csb", "vdss", "vds"]
+# devices whose saturation margin every state must keep: H1 and H2, their sources and sinks
+MARGIN_DEVICES = ["h1", "src1", "snk1", "h2", "snk2"]
 
 # passives measured by a probe copy of their instance line: (key, cell, instance)
 PASSIVES = [
@@ -56,6 +63,8 @@ PASSIVES = [
     ("filter3", "goshrx_hpf2", "xcf1"),
 ]
 GATE_WIRE = 5e-15
+
+NOISE_SWEEP = (17, 0.4e9, 2.0e9)
 
 STALE = re.compile(r"(?i)fail|abort|iteration limit")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -166,21 +175,39 @@ def agreement_pairs():
 
 
 def fit_pairs(band=0):
-    """Pairs of the in-place fit.  The arrays' steps are common to both bands,
-    so the high band, which only adds its own transconductances, has fewer.
-    A few pairs away from the middle lie where the nulls of each band fall,
-    where one array's step moves the H path least."""
-    codes = FIT_CODES if band == 0 else FIT_CODES_HIGH
+    """Pairs of the in-place fit.  The arrays' steps are common to every
+    state, so the states after the first, which add only their own
+    transconductances and switched parts, have fewer.  A few pairs away from
+    the middle lie where each state's nulls fall, where one array's step
+    moves the H path least."""
+    codes = FIT_CODES[band]
     pairs = [(code, MIDDLE) for code in codes] + [(MIDDLE, code) for code in codes] + NULL_PAIRS[band]
     return list(dict.fromkeys(pairs))
 
 
+def fit_window(band):
+    """H-path frequencies of a state's fit: its lowest f1 to three times its highest."""
+    low, high = model.band_range(band)
+    return low, min(3 * high, H_SWEEP[2])
+
+
+def agreement_freqs(band):
+    return [3 * f1 for f1 in AGREEMENT_F1_HZ if model.band_for(f1) == band]
+
+
 def points(pairs):
     """Every (band, h1, h2, frequency) at which the H path is compared for these pairs
-    (one list for both bands, or one per band)."""
+    (one list for every state, or one per state)."""
     if not isinstance(pairs, dict):
-        pairs = {0: pairs, 1: pairs}
-    return [(band, h1, h2, freq) for band in (0, 1) for h1, h2 in pairs[band] for freq in BAND_HZ[band]]
+        pairs = {band: pairs for band in STATES}
+    return [(band, h1, h2, freq) for band in STATES for h1, h2 in pairs[band] for freq in agreement_freqs(band)]
+
+
+def line_levels(vdd, band):
+    """Levels of the band-state lines in one state."""
+    found = {f"bl{index}": vdd * (band < index) for index in (1, 2, 3)}
+    found.update({f"bh{index}": vdd * (band >= index) for index in (1, 3)})
+    return found
 
 
 def sweep_line(sweep):
@@ -210,9 +237,9 @@ def inplace_deck(vdd, pairs, noise=False):
     levels = {line: f"xdut.xcore.{line}" for line in LINES + ["n1"]}
     levels.update(out="out", x="xdut.x", s1="xdut.xcore.xhpf1.s1")
     control = []
-    for band in (0, 1):
-        control += [f"alter vhr_band dc = {vdd * band:g}", f"alter vhr_en dc = {vdd:g}",
-                    "alter cshort = 1", code_lines(vdd, MIDDLE, MIDDLE), "op"]
+    for band in STATES:
+        control += alter_lines(vdd, MIDDLE, MIDDLE, enable=1, band=band)
+        control += ["alter cshort = 1", "op"]
         if band == 0:
             control += reference_check().strip().splitlines()
 
@@ -232,9 +259,9 @@ def inplace_deck(vdd, pairs, noise=False):
                     sweep_line(MAIN_SWEEP), "let mixv = v(mix)", "let xv = v(xdut.x)",
                     f"wrdata main_{band}.txt mixv xv"]
         if noise:
-            control += [f"noise v(mix) vs lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
-                        "let onoise2 = onoise_spectrum ^ 2",
-                        f'echo "NOISE {band} $&onoise2"']
+            control += [f"noise v(mix) vs lin {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} {NOISE_SWEEP[2]:g}",
+                        "setplot previous",
+                        f"wrdata noise_{band}.txt onoise_spectrum"]
     deck = fixture(vdd, MIDDLE, MIDDLE, enable=1, band=0)
     deck += """
 * AC short on OUT, opened for the gain runs
@@ -256,18 +283,18 @@ def code_lines(vdd, h1, h2):
 
 
 def parse_inplace(text, folder, pairs, noise_run=False):
-    levels, noise = {0: {}, 1: {}}, {}
+    levels, noise = {band: {} for band in STATES}, {}
     for line in text.splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == "LEVEL":
             levels[int(words[1])][words[2]] = float(words[3])
-        elif len(words) == 3 and words[0] == "NOISE":
-            noise[int(words[1])] = float(words[2])
     wanted = set(LINES + ["out", "x", "n1", "s1"])
     main, short, h_path = {}, {}, {}
-    for band in (0, 1):
-        if set(levels[band]) != wanted or (noise_run and band not in noise):
-            raise spice.SpiceError(f"in-place run: levels or noise missing in band {band}")
+    for band in STATES:
+        if set(levels[band]) != wanted:
+            raise spice.SpiceError(f"in-place run: levels missing in band state {band}")
+        if noise_run:
+            noise[band] = spice.read_wrdata(folder / f"noise_{band}.txt", 1)
         freqs, values = spice.read_wrdata(folder / f"main_{band}.txt", 2)
         main[band] = (freqs, values[:, 0], values[:, 1])
         freqs, values = spice.read_wrdata(folder / f"gsub_{band}.txt", 1)
@@ -283,20 +310,64 @@ def parse_inplace(text, folder, pairs, noise_run=False):
 
 
 def main_parameters(main, short, noise, band):
+    """Main path of one state: gain, g_sub, and with a noise run the noise
+    figure with rejection off and the gain from the port EMF to X on the
+    noise grid (at 0.8 GHz alone without one)."""
     freqs, mix, x = main[band]
     # the port EMF is 1 V, so the available voltage is 0.5 V
     gain_db = [20 * math.log10(abs(value) / 0.5) for value in mix]
-    index = int(np.argmin(abs(freqs - NOISE_HZ)))
-    source = 4 * model.BOLTZMANN * model.T0 * 50.0 * abs(mix[index]) ** 2
-    nf_off_db = 10 * math.log10(1 + noise[band] / source) if band in noise else math.nan
+    if band in noise:
+        nf_freqs, density = noise[band]
+        density = density[:, 0].real
+    else:
+        nf_freqs, density = np.array([NOISE_HZ]), None
+    nf_off_db, a_emf = [], []
+    for index, freq in enumerate(nf_freqs):
+        at = int(np.argmin(abs(freqs - freq)))
+        if abs(freqs[at] - freq) > 1e6:
+            raise spice.SpiceError(f"in-place run: no main-path point at {freq:g} Hz")
+        source = 4 * model.BOLTZMANN * model.T0 * 50.0 * abs(mix[at]) ** 2
+        nf_off_db.append(10 * math.log10(1 + density[index] ** 2 / source) if density is not None else math.nan)
+        a_emf.append(abs(x[at]))
     return dict(freqs=[float(freq) for freq in freqs], gain_db=gain_db,
                 g_sub=[[value.real, value.imag] for value in short[band]],
-                nf_off_db=nf_off_db, a_emf=abs(x[index]))
+                nf_freqs=[float(freq) for freq in nf_freqs], nf_off_db=nf_off_db, a_emf=a_emf)
 
 
 # ---------------------------------------------------------------------------
 # block: device values of the schematic at the in-place bias
 # ---------------------------------------------------------------------------
+
+def switched(instances, top, gates, device="cap_cmim"):
+    """Parts that a band-state line switches at a node: line -> list of (part, switch) instance names.
+
+    A part (capacitor or resistor) runs from the node to an inner net whose
+    NMOS switch, gated by the line, closes it to vss.
+    """
+    found = {}
+    for name, (nodes, kind, _, _) in instances.items():
+        if not kind.startswith(device) or top not in nodes[:2]:
+            continue
+        bottom = nodes[1] if nodes[0] == top else nodes[0]
+        for switch, (snodes, skind, _, _) in instances.items():
+            if skind == "sg13_lv_nmos" and snodes[0] == bottom and snodes[1] in gates:
+                found.setdefault(snodes[1], []).append((name, switch))
+    return found
+
+
+def groups(read):
+    """Every switched part of both H cells: (key, cell, node, line, [(part, switch)])."""
+    _, hpf1 = read["goshrx_hpf1"]
+    _, hpf2 = read["goshrx_hpf2"]
+    found = []
+    for cell, instances, node, gates, device in (("goshrx_hpf1", hpf1, "s1", LOW_LINES, "cap_cmim"),
+                                                 ("goshrx_hpf1", hpf1, "n1", LOW_LINES, "cap_cmim"),
+                                                 ("goshrx_hpf1", hpf1, "n1", HIGH_LINES, "rppd"),
+                                                 ("goshrx_hpf2", hpf2, "s2", LOW_LINES, "cap_cmim")):
+        for line, parts in sorted(switched(instances, node, gates, device).items()):
+            found.append((f"{node}_{line}", cell, node, line, parts))
+    return found
+
 
 def devices(read):
     """Device paths in the block deck, from the cells' instance names and connections."""
@@ -322,82 +393,101 @@ def devices(read):
         "on2": ("xhpf2", array2[BITS - 1][0][1], "sg13_lv_nmos"),
         "off2": ("xhpf2", array2[0][0][1], "sg13_lv_nmos"),
     }
+    for key, cell, _, _, parts in groups(read):
+        table[f"sw_{key}"] = ("xhpf1" if cell == "goshrx_hpf1" else "xhpf2", parts[0][1], "sg13_lv_nmos")
     return {label: f"n.{block}.{name}.n{device}" for label, (block, name, device) in table.items()}, array1, array2
 
 
 def block_deck(vdd, levels, read):
-    """Operating point of both H cells at the in-place levels, and the probes of their passives."""
+    """Operating point of both H cells at the in-place levels of every state, and the probes of their passives."""
     paths, array1, array2 = devices(read)
+    switched_parts = groups(read)
     sources = [f"Vline_{line} {line} 0 {levels[0][line]:.6g}" for line in LINES]
+    sources += [f"Vstate_{line} {line} 0 {value:g}" for line, value in line_levels(vdd, 0).items()]
     codes = []
     for bit in range(BITS):
         codes.append(f"Vc1_{bit} h1_b{bit} 0 {vdd * ((MIDDLE >> bit) & 1):g}")
         codes.append(f"Vc2_{bit} h2_b{bit} 0 {vdd * ((MIDDLE >> bit) & 1):g}")
+
     probes = []
-    for key, cell, instance in PASSIVES:
+
+    def probe(key, cell, instance):
         nodes, device, parameters, _ = read[cell][1][instance]
         ends = f"p_{key} 0 0" if len(nodes) == 3 else f"p_{key} 0"
-        probes += [f"Vp_{key} p_{key} 0 dc 0 ac 1", f"XP_{key} {ends} {device} {parameters}"]
-    unit1 = read["goshrx_hpf1"][1][array1[0][0][0]]
-    unit2 = read["goshrx_hpf2"][1][array2[0][0][0]]
-    probes += ["Vp_unit1 p_unit1 0 dc 0 ac 1", f"XP_unit1 p_unit1 0 cap_cmim {unit1[2]}",
-               "Vp_unit2 p_unit2 0 dc 0 ac 1", f"XP_unit2 p_unit2 0 cap_cmim {unit2[2]}"]
+        probes.extend([f"Vp_{key} p_{key} 0 dc 0 ac 1", f"XP_{key} {ends} {device} {parameters}"])
+
+    for key, cell, instance in PASSIVES:
+        probe(key, cell, instance)
+    probe("unit1", "goshrx_hpf1", array1[0][0][0])
+    probe("unit2", "goshrx_hpf2", array2[0][0][0])
     fixed2 = [name for name, (nodes, device, _, _) in read["goshrx_hpf2"][1].items()
               if device == "cap_cmim" and sorted(nodes) == ["s2", "vss"]]
     for index, name in enumerate(fixed2):
-        probes += [f"Vp_fix2_{index} p_fix2_{index} 0 dc 0 ac 1",
-                   f"XP_fix2_{index} p_fix2_{index} 0 cap_cmim {read['goshrx_hpf2'][1][name][2]}"]
+        probe(f"fix2_{index}", "goshrx_hpf2", name)
+    part_keys = {}
+    for key, cell, _, _, parts in switched_parts:
+        part_keys[key] = [f"{key}_{index}" for index in range(len(parts))]
+        for part_key, (part, _) in zip(part_keys[key], parts):
+            probe(part_key, cell, part)
 
+    hpf1_lines = " ".join(LINES[:3] + LOW_LINES + HIGH_LINES)
+    hpf2_lines = " ".join(LINES[3:] + ["ibn_swap"] + LOW_LINES)
     netlist = "\n".join([
         block_text("goshrx_hpf1"), block_text("goshrx_hpf2"),
         "* supply, X and OUT at their in-place levels",
         f"Vdd vdd 0 {vdd:g}", f"Vx x 0 {levels[0]['x']:.6g}", f"Vo out 0 {levels[0]['out']:.6g}",
-        "* bias lines at their in-place levels", *sources,
+        "* bias and band-state lines at their in-place levels", *sources,
         f"Ibsw vdd ibn_swap {SWAP_OFF_AMPS:g}",
         "* codes", *codes,
-        f"Xhpf1 x n1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd 0 {' '.join(LINES[:3])} goshrx_hpf1{BLOCK_SUFFIX}",
-        f"Xhpf2 n1 out h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 vdd 0 {' '.join(LINES[3:])} ibn_swap goshrx_hpf2{BLOCK_SUFFIX}",
+        f"Xhpf1 x n1 h1_b0 h1_b1 h1_b2 h1_b3 h1_b4 vdd 0 {hpf1_lines} goshrx_hpf1{BLOCK_SUFFIX}",
+        f"Xhpf2 n1 out h2_b0 h2_b1 h2_b2 h2_b3 h2_b4 vdd 0 {hpf2_lines} goshrx_hpf2{BLOCK_SUFFIX}",
         f"XCW n1 0 cparasitic c={wire_n1():g}",
         "* probes of the passives", *probes,
     ])
     control = []
-    for band in (0, 1):
+    for band in STATES:
         for line in LINES:
             control.append(f"alter vline_{line} dc = {levels[band][line]:.6g}")
+        for line, value in line_levels(vdd, band).items():
+            control.append(f"alter vstate_{line} dc = {value:g}")
         control += [f"alter vx dc = {levels[band]['x']:.6g}", f"alter vo dc = {levels[band]['out']:.6g}", "op"]
         for label, path in paths.items():
             for value in DEVICE_VALUES:
                 control += [f"let opv = @{path}[{value}]", f'echo "OP {band} {label} {value} $&opv"']
     control.append(f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}")
-    names = [key for key, _, _ in PASSIVES] + ["unit1", "unit2"] + [f"fix2_{i}" for i in range(len(fixed2))]
+    names = ([key for key, _, _ in PASSIVES] + ["unit1", "unit2"] + [f"fix2_{i}" for i in range(len(fixed2))]
+             + [part for keys in part_keys.values() for part in keys])
     for key in names:
         control += [f"let yre = real(i(vp_{key}))", f"let yim = imag(i(vp_{key}))",
                     f'echo "PROBE {key} $&yre $&yim"']
-    return netlist + "\n.control\n" + "\n".join(control) + "\n.endc\n", paths, len(fixed2)
+    layout = dict(fixed_count=len(fixed2), groups=switched_parts, parts=part_keys)
+    return netlist + "\n.control\n" + "\n".join(control) + "\n.endc\n", paths, layout
 
 
-def parse_block(text, labels, fixed_count):
-    values = {0: {}, 1: {}}
+def parse_block(text, labels, layout):
+    values = {band: {} for band in STATES}
     probes = {}
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
-        if words[0] == "OP" and len(words) == 5:
+        if words[0] == "OP" and len(words) == 5 and int(words[1]) in values:
             values[int(words[1])].setdefault(words[2], {})[words[3]] = float(words[4])
         elif words[0] == "PROBE" and len(words) == 4:
             admittance = -complex(float(words[2]), float(words[3]))
             key = words[1]
-            if key.startswith("r"):
+            if admittance.real > abs(admittance.imag):
                 probes[key] = 1 / admittance.real
             else:
                 probes[key] = admittance.imag / (2 * math.pi * PROBE_HZ)
-    for band in (0, 1):
+    for band in STATES:
         for label in labels:
             missing = [value for value in DEVICE_VALUES if value not in values[band].get(label, {})]
             if missing:
-                raise spice.SpiceError(f"block run: {label} in band {band} lacks {', '.join(missing)}")
-    expected = {key for key, _, _ in PASSIVES} | {"unit1", "unit2"} | {f"fix2_{i}" for i in range(fixed_count)}
+                raise spice.SpiceError(f"block run: {label} in band state {band} lacks {', '.join(missing)}")
+    expected = ({key for key, _, _ in PASSIVES} | {"unit1", "unit2"}
+                | {f"fix2_{i}" for i in range(layout["fixed_count"])}
+                | {part for keys in layout["parts"].values() for part in keys})
     if set(probes) != expected:
         raise spice.SpiceError(f"block run: probes missing: {', '.join(sorted(expected - set(probes)))}")
     if not all(np.isfinite(value) and value > 0 for value in probes.values()):
@@ -491,7 +581,47 @@ def switch_off_cap(device):
     return device["cjd"] + device["cdb"]
 
 
-def band_parameters(devices_, probes, wire, temp):
+def switched_capacitance(groups_, parts, values, probes, node, band):
+    """Capacitance that the band-state groups add at a node in one state.
+
+    A closed group adds its capacitors, and an open one each capacitor in
+    series with its switch's drain junction to vss.  An open R1 leg adds its
+    switch's junction, which sits behind a leg resistor far below its
+    reactance.
+    """
+    total = 0.0
+    for key, _, group_node, line, _ in groups_:
+        if group_node != node:
+            continue
+        switch = values[band][f"sw_{key}"]
+        if line.startswith("bh"):
+            # an open R1 leg: its switch's junction behind the leg resistor
+            if band < int(line[2:]):
+                total += switch_off_cap(switch) * len(parts[key])
+            continue
+        closed = band < int(line[2:])
+        for part in parts[key]:
+            capacitor = probes[part]
+            if closed:
+                total += capacitor
+            else:
+                junction = switch_off_cap(switch)
+                total += capacitor * junction / (capacitor + junction)
+    return total
+
+
+def switched_r1(groups_, parts, values, probes, band):
+    """R1 in one state: the base resistor beside every leg whose switch is closed."""
+    conductance = 1 / probes["r1"]
+    for key, _, node, line, _ in groups_:
+        if node != "n1" or not line.startswith("bh") or band < int(line[2:]):
+            continue
+        on = 1 / values[band][f"sw_{key}"]["gds"]
+        conductance += sum(1 / (probes[part] + on) for part in parts[key])
+    return 1 / conductance
+
+
+def band_parameters(devices_, probes, wire, temp, extra):
     h1, src1, snk1, h2, snk2 = (devices_[name] for name in ("h1", "src1", "snk1", "h2", "snk2"))
     g_source1, c_source1, noise_source1 = current_source(src1, probes["rs1"], probes["filter1"], temp, body=False)
     g_sink1, c_sink1, noise_sink1 = current_source(snk1, probes["rsn1"], probes["filter2"], temp)
@@ -499,14 +629,14 @@ def band_parameters(devices_, probes, wire, temp):
     stage1 = dict(gm=h1["gm"], gds=h1["gds"], cgs=h1["cgs"] + h1["cgsol"], cgd=h1["cgd"] + h1["cgdol"],
                   c_drain_source=h1["cjd"] + h1["cdb"], c_coupling=probes["cc1"],
                   c_gate=GATE_WIRE, r_bias=probes["rbias1"],
-                  g_source=g_source1, c_source=c_source1, noise_source=noise_source1)
+                  g_source=g_source1, c_source=c_source1 + extra["s1"], noise_source=noise_source1)
     # H2's drain is at AC ground, so its body effect acts exactly as more gds
     stage2 = dict(gm=h2["gm"], gds=h2["gds"] + h2["gmb"], cgs=h2["cgs"] + h2["cgsol"], cgd=h2["cgd"] + h2["cgdol"],
                   c_drain_source=0.0, c_coupling=probes["cc2"],
                   c_gate=GATE_WIRE, r_bias=probes["rbias2"],
-                  g_source=g_sink2, c_source=c_sink2 + h2["cjs"] + h2["csb"], noise_source=noise_sink2)
-    network = dict(r1=probes["r1"], rz=probes["rz"], cz=probes["cz"],
-                   c_node=c_sink1 + wire, g_sink=g_sink1, noise_sink=noise_sink1)
+                  g_source=g_sink2, c_source=c_sink2 + h2["cjs"] + h2["csb"] + extra["s2"], noise_source=noise_sink2)
+    network = dict(r1=extra["r1"], rz=probes["rz"], cz=probes["cz"],
+                   c_node=c_sink1 + wire + extra["n1"], g_sink=g_sink1, noise_sink=noise_sink1)
     return dict(h1=stage1, h2=stage2, n1=network)
 
 
@@ -516,18 +646,27 @@ def array_parameters(on, off, unit, fixed):
                 r_gate=number(CODE_RESISTANCE))
 
 
-def corner_table(values, probes, main, temp, wire, fixed_count):
+def corner_table(values, probes, main, temp, wire, layout):
     """Parameter table of one corner, in the layout of model.PARAMETERS."""
-    fixed2 = sum(probes[f"fix2_{index}"] for index in range(fixed_count))
+    fixed2 = sum(probes[f"fix2_{index}"] for index in range(layout["fixed_count"]))
     table = {"temp": temp,
              "c1": array_parameters(values[0]["on1"], values[0]["off1"], probes["unit1"], 0.0),
              "c2": array_parameters(values[0]["on2"], values[0]["off2"], probes["unit2"], fixed2),
-             "h1_vdsat": {band: abs(values[band]["h1"]["vdss"]) for band in (0, 1)},
+             "h1_vdsat": {band: abs(values[band]["h1"]["vdss"]) for band in STATES},
              "bands": {}}
-    for band in (0, 1):
-        table["bands"][band] = band_parameters(values[band], probes, wire, temp)
+    groups_, parts = layout["groups"], layout["parts"]
+    for band in STATES:
+        extra = {node: switched_capacitance(groups_, parts, values, probes, node, band) for node in ("s1", "s2", "n1")}
+        extra["r1"] = switched_r1(groups_, parts, values, probes, band)
+        table["bands"][band] = band_parameters(values[band], probes, wire, temp, extra)
         table["bands"][band]["main"] = main[band]
     return table
+
+
+def saturation_margins(values):
+    """Drain-source voltage less the saturation voltage of each H-path device, worst over the states (V)."""
+    return {label: min(abs(values[band][label]["vds"]) - abs(values[band][label]["vdss"]) for band in STATES)
+            for label in MARGIN_DEVICES}
 
 
 def corner_model(table, name="fit"):
@@ -538,14 +677,15 @@ def corner_model(table, name="fit"):
 # ---------------------------------------------------------------------------
 # fit of the free parameters to the H path in place
 # ---------------------------------------------------------------------------
-# Free parameters: gm of H1 and H2 in each band, the capacitance of each
-# bit of both arrays, fixed capacitance at S1, S2, N1 and both gates, and
-# conductance at N1 and S1.  The fixed capacitances absorb the open switches, whose
-# gates the code drivers hold only through their output resistance, and the
-# wiring of a drawn block.
+# Free parameters: gm of H1 and H2 in each band state, the capacitance of
+# each bit of both arrays, fixed capacitance at S1, S2, N1 and both gates,
+# and conductance at N1 and S1.  The fixed capacitances absorb the open
+# switches, whose gates the code drivers hold only through their output
+# resistance, and the wiring of a drawn block.
 
-FREE = (["gm1_0", "gm1_1", "gm2_0", "gm2_1"] + [f"bit1_{bit}" for bit in range(BITS)]
-        + [f"bit2_{bit}" for bit in range(BITS)] + ["c_s1", "c_s2", "c_n1", "c_g1", "c_g2", "g_n1", "g_s1"])
+FREE = ([f"gm1_{band}" for band in STATES] + [f"gm2_{band}" for band in STATES]
+        + [f"bit1_{bit}" for bit in range(BITS)] + [f"bit2_{bit}" for bit in range(BITS)]
+        + ["c_s1", "c_s2", "c_n1", "c_g1", "c_g2", "g_n1", "g_s1"])
 CAP_UNIT = 1e-13
 CONDUCTANCE_UNIT = 1e-4
 REGULARISE = 0.01
@@ -559,7 +699,7 @@ def apply(table, free):
     trial["c2"]["bits"] = [math.exp(values[f"bit2_{bit}"]) for bit in range(BITS)]
     trial["c1"]["fixed"] += values["c_s1"] * CAP_UNIT
     trial["c2"]["fixed"] += values["c_s2"] * CAP_UNIT
-    for band in (0, 1):
+    for band in STATES:
         entry = trial["bands"][band]
         entry["h1"]["gm"] *= math.exp(values[f"gm1_{band}"])
         entry["h2"]["gm"] *= math.exp(values[f"gm2_{band}"])
@@ -572,32 +712,36 @@ def apply(table, free):
 
 
 def bounds(table):
-    """Bounds that keep every capacitance and conductance positive."""
-    entry = table["bands"][0]
-    lower = [-0.5] * 4 + [-0.4] * (2 * BITS)
-    lower += [-0.9 * entry["h1"]["c_source"] / CAP_UNIT, -0.9 * (table["c2"]["fixed"] + entry["h2"]["c_source"]) / CAP_UNIT,
-              -0.9 * entry["n1"]["c_node"] / CAP_UNIT, 0.0, 0.0, -0.9 * entry["n1"]["g_sink"] / CONDUCTANCE_UNIT,
-              -0.9 * entry["h1"]["g_source"] / CONDUCTANCE_UNIT]
-    upper = [0.5] * 4 + [0.4] * (2 * BITS) + [5.0] * 5 + [20.0, 50.0]
+    """Bounds that keep every capacitance and conductance positive in every state."""
+    entries = [table["bands"][band] for band in STATES]
+    c_s1 = min(entry["h1"]["c_source"] for entry in entries) + table["c1"]["fixed"]
+    c_s2 = min(entry["h2"]["c_source"] for entry in entries) + table["c2"]["fixed"]
+    c_n1 = min(entry["n1"]["c_node"] for entry in entries)
+    g_n1 = min(entry["n1"]["g_sink"] for entry in entries)
+    g_s1 = min(entry["h1"]["g_source"] for entry in entries)
+    lower = [-0.5] * (2 * len(STATES)) + [-0.4] * (2 * BITS)
+    lower += [-0.9 * c_s1 / CAP_UNIT, -0.9 * c_s2 / CAP_UNIT, -0.9 * c_n1 / CAP_UNIT, 0.0, 0.0,
+              -0.9 * g_n1 / CONDUCTANCE_UNIT, -0.9 * g_s1 / CONDUCTANCE_UNIT]
+    upper = [0.5] * (2 * len(STATES)) + [0.4] * (2 * BITS) + [5.0] * 5 + [20.0, 50.0]
     return lower, upper
 
 
 def fit_points(freqs, band):
-    low, high = FIT_HZ[band]
+    low, high = fit_window(band)
     return [index for index, freq in enumerate(freqs) if low - 1 <= freq <= high + 1]
 
 
 def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
-    """Least squares on the complex log of the H path at the fit pairs, both bands.
+    """Least squares on the complex log of the H path at the fit pairs, every band state.
 
     Each point is weighted by the H path over g_sub there, capped at 1, so
     that the points near the null count most and those far below it, where
     the H path hardly moves the gain, count little.
     """
     freqs, measured = h_data
-    codes = {band: np.array(pairs[band]) for band in (0, 1)}
+    codes = {band: np.array(pairs[band]) for band in STATES}
     selected, targets, weights = {}, {}, {}
-    for band in (0, 1):
+    for band in STATES:
         selected[band] = fit_points(freqs, band)
         targets[band] = np.array([[measured[(band,) + tuple(pair)][index] for pair in pairs[band]]
                                   for index in selected[band]])
@@ -608,7 +752,7 @@ def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
     def residual(free):
         corner = corner_model(apply(table, free))
         parts = []
-        for band in (0, 1):
+        for band in STATES:
             for row, index in enumerate(selected[band]):
                 modelled = model.h_path(freqs[index], codes[band][:, 0], codes[band][:, 1], corner, band)
                 logs = np.log(modelled / targets[band][row]) * weights[band][row]
@@ -656,17 +800,18 @@ def fit_corner(env, extra_pairs=(), noise=False):
     """
     vdd = env["vdd"]
     read = cells()
-    fitting = {band: fit_pairs(band) for band in (0, 1)}
-    pairs = {band: list(dict.fromkeys(fitting[band] + list(extra_pairs))) for band in (0, 1)}
+    fitting = {band: fit_pairs(band) for band in STATES}
+    pairs = {band: list(dict.fromkeys(fitting[band] + list(extra_pairs))) for band in STATES}
     text = run("model_inplace", inplace_deck(vdd, pairs, noise), env)
     levels, noise_power, main, short, h_data = parse_inplace(text, env["dir"], pairs, noise)
-    main_path = {band: main_parameters(main, short, noise_power, band) for band in (0, 1)}
+    main_path = {band: main_parameters(main, short, noise_power, band) for band in STATES}
 
-    deck, paths, fixed_count = block_deck(vdd, levels, read)
+    deck, paths, layout = block_deck(vdd, levels, read)
     text = run("model_block", deck, env)
-    values, probes = parse_block(text, paths, fixed_count)
-    table = corner_table(values, probes, main_path, env["temp"], wire_n1(), fixed_count)
+    values, probes = parse_block(text, paths, layout)
+    table = corner_table(values, probes, main_path, env["temp"], wire_n1(), layout)
     table["levels"] = levels
+    table["margins"] = saturation_margins(values)
 
     fitted, free = fit_inplace(table, h_data, fitting)
     fitted["free"] = free

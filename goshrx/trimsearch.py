@@ -14,14 +14,17 @@ LOSS_PENALTY_DB = 100.0
 S1_NODE = "xdut.xcore.xhpf1.s1"
 N1_NODE = "xdut.xcore.n1"
 
-# every f1 of 0.4 to 2.0 GHz and its 3f1 on one 0.1 GHz grid
-SWEEP = (57, 0.4e9, 6.0e9)
+# every f1 of 0.4 to 2.0 GHz on the 0.1 GHz grid, the band-state edges, and
+# each one's 3f1, on one 0.02 GHz grid
+SWEEP = (281, 0.4e9, 6.0e9)
 
 
-def fitted_corner(env):
-    """Model of the run's corner and mismatch sample, fitted from its own block and in-place runs."""
+def fitted_corner(env, with_table=False):
+    """Model of the run's corner and mismatch sample, fitted from its own block
+    and in-place runs (and its parameter table, when asked for)."""
     table, _ = modelfit.fit_corner(env)
-    return modelfit.corner_model(table, env["corner"])
+    corner = modelfit.corner_model(table, env["corner"])
+    return (corner, table) if with_table else corner
 
 
 def neighbours(code):
@@ -106,10 +109,12 @@ def evaluate(freqs, off, gains, f1_hz):
 
 
 def score(result):
-    """Rejection for pairs within the loss limit, else a rank that falls with the excess loss."""
+    """Rejection for pairs within the wanted-gain window, else a rank that
+    falls with the distance outside it.  A pair that adds more than the
+    window's gain passes the H path on to the wanted signal and is no trim."""
     if not math.isfinite(result["rej_db"]):
         return -math.inf
-    excess = result["loss_db"] - model.LOSS_LIMIT_DB
+    excess = max(result["loss_db"] - model.LOSS_LIMIT_DB, -model.GAIN_LIMIT_DB - result["loss_db"])
     if excess > 0:
         return -LOSS_PENALTY_DB - 10 * excess
     return result["rej_db"]
@@ -136,8 +141,8 @@ def simulate(name, f1_hz, band, codes, env, corner=None):
 def ring_codes(requests, corner, env=None, name="ring"):
     """Rings of several (f1, band), with the pairs of each band in one run.
 
-    Pairs within the wanted-loss limit rank by rejection.  Where none is
-    within it, the pair that loses least is taken, and its rejection and
+    Pairs within the wanted-gain window rank by rejection.  Where none is
+    within it, the pair nearest the window is taken, and its rejection and
     loss are still returned.  results holds every pair of the ring.
     """
     env = env or spice.environment()

@@ -45,7 +45,7 @@ def synthetic(truth, pairs):
     corner = modelfit.corner_model(truth)
     freqs = modelfit.sweep_freqs(modelfit.H_SWEEP)
     measured = {}
-    for band in (0, 1):
+    for band in pairs:
         for h1, h2 in pairs[band]:
             measured[(band, h1, h2)] = np.array([complex(model.h_path(freq, h1, h2, corner, band)) for freq in freqs])
     return freqs, measured
@@ -132,18 +132,18 @@ def test_fit_recovers_known_parameters(gm1, bit2):
     free[modelfit.FREE.index("bit2_3")] = bit2
     free[modelfit.FREE.index("c_s1")] = 0.3
     truth = modelfit.apply(base, free)
-    pairs = {band: modelfit.fit_pairs(band) for band in (0, 1)}
+    pairs = {band: modelfit.fit_pairs(band) for band in modelfit.STATES}
     fitted, found = modelfit.fit_inplace(base, synthetic(truth, pairs), pairs)
     assert found["gm1_0"] == pytest.approx(gm1, abs=0.01)
     assert found["bit2_3"] == pytest.approx(bit2, abs=0.01)
-    rows = modelfit.errors(modelfit.corner_model(fitted), synthetic(truth, {0: [(7, 16)], 1: [(16, 23)]}),
-                           [(0, 7, 16, 1.5e9), (1, 16, 23, 3.0e9)])
+    rows = modelfit.errors(modelfit.corner_model(fitted), synthetic(truth, {0: [(7, 16)], 3: [(16, 23)]}),
+                           [(0, 7, 16, 1.5e9), (3, 16, 23, 4.8e9)])
     assert max(abs(row["err_db"]) for row in rows) < 0.05
 
 
 def test_agreement_error_sign_and_size():
     base = table()
-    freqs, measured = synthetic(base, {0: [(0, 16)], 1: []})
+    freqs, measured = synthetic(base, {0: [(0, 16)]})
     doubled = (freqs, {key: value * 2 for key, value in measured.items()})
     row = modelfit.errors(modelfit.corner_model(base), doubled, [(0, 0, 16, 1.5e9)])[0]
     assert row["err_db"] == pytest.approx(-6.0206, abs=1e-3)
@@ -152,17 +152,21 @@ def test_agreement_error_sign_and_size():
 
 def test_agreement_off_grid_fails():
     base = table()
-    data = synthetic(base, {0: [(0, 16)], 1: []})
+    data = synthetic(base, {0: [(0, 16)]})
     with pytest.raises(SpiceError, match="no in-place point"):
         modelfit.errors(modelfit.corner_model(base), data, [(0, 0, 16, 1.55e9)])
 
 
 # ngspice output
 
-def block_lines(labels, fixed_count):
-    lines = [f"OP {band} {label} {value} 1e-3" for band in (0, 1) for label in labels
+LAYOUT = dict(fixed_count=1, groups=[], parts={"s1_bl1": ["s1_bl1_0", "s1_bl1_1"]})
+
+
+def block_lines(labels, layout):
+    lines = [f"OP {band} {label} {value} 1e-3" for band in modelfit.STATES for label in labels
              for value in modelfit.DEVICE_VALUES]
-    keys = [key for key, _, _ in modelfit.PASSIVES] + ["unit1", "unit2"] + [f"fix2_{i}" for i in range(fixed_count)]
+    keys = ([key for key, _, _ in modelfit.PASSIVES] + ["unit1", "unit2"]
+            + [f"fix2_{i}" for i in range(layout["fixed_count"])] + [p for ps in layout["parts"].values() for p in ps])
     for key in keys:
         if key.startswith("r"):
             lines.append(f"PROBE {key} -1e-3 0")
@@ -173,22 +177,87 @@ def block_lines(labels, fixed_count):
 
 def test_block_output_reads_probes():
     labels = ["h1", "h2"]
-    values, probes = modelfit.parse_block("\n".join(block_lines(labels, 1)), labels, 1)
+    values, probes = modelfit.parse_block("\n".join(block_lines(labels, LAYOUT)), labels, LAYOUT)
     assert probes["r1"] == pytest.approx(1000.0)
     assert probes["cc1"] == pytest.approx(1e-13)
-    assert values[1]["h2"]["gm"] == pytest.approx(1e-3)
+    assert probes["s1_bl1_1"] == pytest.approx(1e-13)
+    assert values[3]["h2"]["gm"] == pytest.approx(1e-3)
 
 
 def test_block_output_missing_probe_fails():
     labels = ["h1"]
-    lines = [line for line in block_lines(labels, 1) if not line.startswith("PROBE rz ")]
+    lines = [line for line in block_lines(labels, LAYOUT) if not line.startswith("PROBE rz ")]
     with pytest.raises(SpiceError, match="rz"):
-        modelfit.parse_block("\n".join(lines), labels, 1)
+        modelfit.parse_block("\n".join(lines), labels, LAYOUT)
+
+
+def test_block_output_missing_state_fails():
+    labels = ["h1"]
+    lines = [line for line in block_lines(labels, LAYOUT) if not line.startswith("OP 2 ")]
+    with pytest.raises(SpiceError, match="band state 2"):
+        modelfit.parse_block("\n".join(lines), labels, LAYOUT)
 
 
 def test_block_output_garbled_fails():
     with pytest.raises((SpiceError, ValueError)):
-        modelfit.parse_block("OP 0 h1 gm nonsense\n", ["h1"], 0)
+        modelfit.parse_block("OP 0 h1 gm nonsense\n", ["h1"], LAYOUT)
+
+
+# band-state parts
+
+SWITCHED_CELL = """* test cell
+.subckt tiny s n vss bl1 bl3 bh1
+XCA  s  a0 cap_cmim w=5u l=5u
+XSA  a0 bl1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XCB  s  a1 cap_cmim w=5u l=5u
+XSB  a1 bl3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XRL  n  r0 vss rppd w=2u l=10u
+XSR  r0 bh1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+XCU  s  a2 cap_cmim w=5u l=5u
+XSU  a2 h1_b0 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+.ends tiny
+"""
+
+
+def test_reader_finds_band_state_parts(tmp_path):
+    path = tmp_path / "tiny.spice"
+    path.write_text(SWITCHED_CELL)
+    _, instances = modelfit.read_cell(path, "tiny")
+    caps = modelfit.switched(instances, "s", modelfit.LOW_LINES)
+    assert caps == {"bl1": [("xca", "xsa")], "bl3": [("xcb", "xsb")]}
+    legs = modelfit.switched(instances, "n", modelfit.HIGH_LINES, device="rppd")
+    assert legs == {"bh1": [("xrl", "xsr")]}
+
+
+def test_line_levels_are_thermometer():
+    assert modelfit.line_levels(1.2, 0) == {"bl1": 1.2, "bl2": 1.2, "bl3": 1.2, "bh1": 0.0, "bh3": 0.0}
+    assert modelfit.line_levels(1.2, 2) == {"bl1": 0.0, "bl2": 0.0, "bl3": 1.2, "bh1": 1.2, "bh3": 0.0}
+    assert modelfit.line_levels(1.2, 3) == {"bl1": 0.0, "bl2": 0.0, "bl3": 0.0, "bh1": 1.2, "bh3": 1.2}
+
+
+def test_switched_capacitance_and_r1_by_state():
+    groups = [("s1_bl2", "goshrx_hpf1", "s1", "bl2", []), ("n1_bh1", "goshrx_hpf1", "n1", "bh1", [])]
+    parts = {"s1_bl2": ["s1_bl2_0", "s1_bl2_1"], "n1_bh1": ["n1_bh1_0"]}
+    probes = {"s1_bl2_0": 100e-15, "s1_bl2_1": 100e-15, "n1_bh1_0": 900.0, "r1": 1000.0}
+    switch = device(cjd=50e-15, cdb=50e-15, gds=0.01)
+    values = {band: {"sw_s1_bl2": switch, "sw_n1_bh1": switch} for band in modelfit.STATES}
+    # closed below state 2, each capacitor in series with its open switch from there on
+    assert modelfit.switched_capacitance(groups, parts, values, probes, "s1", 1) == pytest.approx(200e-15)
+    assert modelfit.switched_capacitance(groups, parts, values, probes, "s1", 2) == pytest.approx(100e-15)
+    assert modelfit.switched_capacitance(groups, parts, values, probes, "s2", 0) == 0.0
+    # the leg and its 100 ohm switch beside R1 from state 1 on
+    assert modelfit.switched_r1(groups, parts, values, probes, 0) == pytest.approx(1000.0)
+    assert modelfit.switched_r1(groups, parts, values, probes, 1) == pytest.approx(500.0)
+    # the open leg's switch junction at N1 in state 0 only
+    assert modelfit.switched_capacitance(groups, parts, values, probes, "n1", 0) == pytest.approx(100e-15)
+    assert modelfit.switched_capacitance(groups, parts, values, probes, "n1", 1) == 0.0
+
+
+def test_saturation_margins_take_the_worst_state():
+    values = {band: {label: device(vds=0.3 - 0.01 * band, vdss=-0.1) for label in modelfit.MARGIN_DEVICES}
+              for band in modelfit.STATES}
+    margins = modelfit.saturation_margins(values)
+    assert margins["snk1"] == pytest.approx(0.17)
 
 
 # array steps

@@ -72,6 +72,12 @@ def number(value):
     return f"{value:.4g}"
 
 
+def sequence(values, form):
+    """A tuple literal, with the comma that a single item needs."""
+    items = [form.format(value) for value in values]
+    return "(" + ", ".join(items) + ("," if len(items) == 1 else "") + ")"
+
+
 def group(name, values, indent, split=6):
     items = [f'"{key}": {number(value)}' for key, value in values.items()]
     head = f'{" " * indent}"{name}": {{'
@@ -102,7 +108,9 @@ def render(table):
             lines.append('                    "gain_db": (' + ", ".join(f"{g:.2f}" for g in main["gain_db"]) + "),")
             lines.append('                    "g_sub":   (' + ", ".join(f"({re_:.4g}, {im:.3g})" for re_, im in main["g_sub"])
                          + "),")
-            lines.append(f'                    "nf_off_db": {main["nf_off_db"]:.3f}, "a_emf": {main["a_emf"]:.3f}}},')
+            lines.append('                    "nf_freqs":  ' + sequence(main["nf_freqs"], "{:.3g}") + ",")
+            lines.append('                    "nf_off_db": ' + sequence(main["nf_off_db"], "{:.3f}") + ",")
+            lines.append('                    "a_emf":     ' + sequence(main["a_emf"], "{:.4g}") + "},")
             lines.append("            },")
         lines.append("        },")
         lines.append("    },")

@@ -26,9 +26,9 @@ CONFIG = "signoff/goshrx.toml"
 LIMITS = ROOT / "signoff/goshrx.limits.toml"
 SIGNOFF_RUN = ROOT / "build/signoff/goshrx/spec"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-BENCHES = ["curves", "range"]
+BENCHES = ["curves", "grid"]
 
-STATES = {"off": "rejection off, hr_band low", "off_high": "rejection off, hr_band high",
+STATES = {"off": "rejection off, band state 0", "off_high": "rejection off, band state 3",
           "0g5": "trimmed for 0.5 GHz", "1g0": "trimmed for 1.0 GHz", "1g6": "trimmed for 1.6 GHz"}
 OFF_STATES = ["off", "off_high"]
 STATE_STYLES = {"off": ("black", "-"), "off_high": ("black", "--"), "0g5": ("tab:blue", "-"),
@@ -110,13 +110,9 @@ def read_codes(path):
 
 
 def read_range(runs, corner):
-    """Trimmed rejection over f1, from the grid bench where it ran, else from the range bench."""
-    for bench in ("grid", "range"):
-        for run in runs:
-            path = run / bench / corner / "range.csv"
-            if path.is_file():
-                return path, read_table(path, ["f1_hz", "band", "rej_db"])
-    raise PlotError(f"range/{corner}/range.csv is missing from {' and '.join(shown(run) for run in runs)}")
+    """Trimmed rejection and noise figure over f1, from the grid bench."""
+    path = find(runs, "grid", corner, "grid.csv")
+    return path, read_table(path, ["f1_hz", "band", "rej_db", "nf_db"])
 
 
 def load(runs, corners):
@@ -255,25 +251,36 @@ def plot_supply(data, out, label=None):
 
 
 def plot_range(data, out, label=None):
-    fig, axis = plt.subplots(figsize=(7.2, 4.0))
+    fig, (rej_axis, nf_axis) = plt.subplots(1, 2, figsize=(9.6, 4.0))
     for corner, (path, table) in data["range"].items():
-        order = np.lexsort((table["band"], table["f1_hz"]))
-        axis.plot(table["f1_hz"][order] / 1e9, table["rej_db"][order], color=CORNER_COLOURS[corner],
-                  marker="o", ms=3.5, lw=1.3, label=f"{corner} ({path.parent.parent.name} bench)")
-    axis.axhline(limit("rejection_0g5", "min"), color="red", ls=":", lw=1.5, label="limit")
-    split = model.BAND_SPLIT_HZ / 1e9
-    axis.axvline(split, color="gray", ls="--", lw=0.8)
-    axis.text(split + 0.01, 0.03, "hr_band high", transform=axis.get_xaxis_transform(), fontsize=7,
-              color="dimgray")
-    axis.text(split - 0.01, 0.03, "hr_band low", transform=axis.get_xaxis_transform(), fontsize=7,
-              color="dimgray", ha="right")
-    axis.set_xlim(BAND_GHZ[0] - 0.05, BAND_GHZ[1] + 0.05)
-    axis.set_ylim(0, None)
-    axis.set_xlabel("f1 (GHz)")
-    axis.set_ylabel("rejection at 3f1 (dB)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, loc="lower right")
-    axis.set_title("Trimmed rejection, best of the model's pair and its one-LSB neighbours", fontsize=10)
+        colour = CORNER_COLOURS[corner]
+        for band in range(model.STATES):
+            rows = np.flatnonzero(table["band"] == band)
+            rows = rows[np.argsort(table["f1_hz"][rows])]
+            style = dict(color=colour, marker="o", ms=3, lw=1.2, label=corner if band == 0 else None)
+            rej_axis.plot(table["f1_hz"][rows] / 1e9, table["rej_db"][rows], **style)
+            noisy = rows[np.isfinite(table["nf_db"][rows])]
+            nf_axis.plot(table["f1_hz"][noisy] / 1e9, table["nf_db"][noisy], **style)
+    rej_axis.axhline(limit("rejection_0g5", "min"), color="red", ls=":", lw=1.5, label="limit")
+    nf_axis.axhline(5.0, color="red", ls=":", lw=1.5, label="own limit")
+    for axis in (rej_axis, nf_axis):
+        for edge in model.BAND_EDGES_HZ:
+            axis.axvline(edge / 1e9, color="gray", ls="--", lw=0.8)
+        for band in range(model.STATES):
+            low, high = model.band_range(band)
+            axis.text((low + high) / 2e9, 0.03, f"state {band}", transform=axis.get_xaxis_transform(),
+                      fontsize=7, color="dimgray", ha="center")
+        axis.set_xlim(BAND_GHZ[0] - 0.05, BAND_GHZ[1] + 0.05)
+        axis.set_xlabel("f1 (GHz)")
+        axis.grid(True, alpha=0.3)
+    rej_axis.set_ylim(0, 60)
+    rej_axis.set_ylabel("rejection at 3f1 (dB)")
+    rej_axis.legend(fontsize=7, loc="upper right")
+    nf_axis.set_ylim(0, 8)
+    nf_axis.set_ylabel("noise figure at f1 (dB)")
+    nf_axis.legend(fontsize=7, loc="lower right")
+    fig.suptitle("Trimmed rejection (model's pair and its one-LSB neighbours) and noise figure at that pair",
+                 fontsize=10)
     fig.tight_layout(rect=(0, 0.11, 1, 1))
     finish(fig, source_line([path for path, _ in data["range"].values()], label), out / "rejection_range.png")
 
@@ -290,7 +297,7 @@ def plot_map(out):
         if loss.min() < model.LOSS_LIMIT_DB < loss.max():
             axis.contour(loss, levels=[model.LOSS_LIMIT_DB], colors="white", linewidths=1.2, linestyles="--")
         axis.plot(best["h2"], best["h1"], marker="x", color="red", ms=9, mew=2)
-        axis.set_title(f"f1 = {f1 / 1e9:.1f} GHz, hr_band {'high' if band else 'low'}\n"
+        axis.set_title(f"f1 = {f1 / 1e9:.1f} GHz, band state {band}\n"
                        f"model's pair {best['h1']}/{best['h2']}, {best['rej_db']:.1f} dB", fontsize=8)
         axis.set_xlabel("H2 code")
     axes[0].set_ylabel("H1 code")
@@ -309,7 +316,7 @@ def simulate(folder, corners):
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners), "--out", str(folder), "-j", "1"]
     print("plot_datasheet: " + " ".join(command), flush=True)
 
-    # signoff sim exits non-zero when a row of the range bench is missed, so
+    # signoff sim exits non-zero when a row of the grid bench is missed, so
     # its status is not read here and a failed bench shows as a missing table.
     subprocess.run(command, cwd=ROOT)
     return folder
@@ -322,8 +329,8 @@ def main():
                         help="run folder or its spec folder, searched in the order given "
                              f"(default: {shown(SIGNOFF_RUN)})")
     source.add_argument("--sim", type=Path, metavar="FOLDER",
-                        help="first run the curves and range benches with signoff sim into FOLDER, and plot that")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the supply and range plots")
+                        help="first run the curves and grid benches with signoff sim into FOLDER, and plot that")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the supply and grid plots")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder of the PNGs")
     parser.add_argument("--label", help="name of the run printed under each plot, in place of its folder")
     args = parser.parse_args()

@@ -37,37 +37,82 @@ NAND gates.
 2. Lines
 --------
 
-The table gives the switching of each line. A half is one 20 uA (tt)
-output device.
+The band state s is hr_band1 hr_band0 as a binary number. The mode logic
+decodes it into the thermometer lines bl1, bl2 and bl3 (high below states
+1, 2 and 3) and bh1 and bh3 (high from states 1 and 3 on), which switch the
+capacitor groups and R1 legs of the H cells, and into group enables gated
+by hr_en. Every line is a base group and further groups that join with the
+state, each group of 5 uA units (NMOS 5/2 um, PMOS 12/1 um a unit at tt)
+with its own switches. The table gives each line's current in units.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 22 14 16 12 12 12 12
 
    * - Line
      - Direction
-     - Base half on
-     - Second half on
-   * - ibp_lna, ibp_sub
-     - sinks
+     - On with
+     - State 0
+     - State 1
+     - State 2
+     - State 3
+   * - ibp_lna, ibn_lna, ibn_sub
+     - sink, source
      - always
-     - none
-   * - ibn_lna, ibn_sub
-     - sources
+     - 4
+     - 4
+     - 4
+     - 4
+   * - ibp_sub (SUB header)
+     - sink
      - always
-     - none
-   * - ibp_h1
-     - sinks
+     - 4.4
+     - 4.4
+     - 5.93
+     - 7.33
+   * - ibp_h1 (H1 source)
+     - sink
      - hr_en
-     - hr_en and hr_band
-   * - ibn_h1g, ibn_n1, ibn_h2, ibn_h2g
-     - sources
+     - 6
+     - 6
+     - 8
+     - 13
+   * - ibn_h1g (H1 gate)
+     - source
      - hr_en
-     - hr_en and hr_band
+     - 5
+     - 5
+     - 6
+     - 7
+   * - ibn_n1 (N1 sink)
+     - source
+     - hr_en
+     - 7.02
+     - 4.5
+     - 7.13
+     - 12.7
+   * - ibn_h2, ibn_h2g (H2 sink and gate)
+     - source
+     - hr_en
+     - 5
+     - 5
+     - 8.75
+     - 12.25
    * - ibn_swap
-     - sources
+     - source
      - not hr_en
-     - not hr_en and hr_band
+     - 5
+     - 5
+     - 8.75
+     - 12.25
+
+The SUB header follows H2's line in every state, so the SUB NMOS keeps
+1.3 mA whatever the state and mode, and the swap sink takes H2's current
+with rejection off. The N1 sink takes H1's current less about 0.3 V over
+each state's R1. The H1 gate line rises less than H1's current, which
+leaves the H1 source its margin in state 3. The states bench
+(benches/states.sp) checks every line against this table in units of the
+LNA line (band_lines row).
 
 3. Results
 ----------
@@ -166,3 +211,8 @@ ibn_h2g out of range
   1.0 V (slow_cold, hr_band high), above the 0.7 V limit of the line, so
   the output device leaves saturation and the line gives 11.7 of 14.7 uA
   at slow_cold. This is not fixable in the bias block.
+
+H1 line 6.8 % high
+  Groups of 1.25 units drawn as fingers of 6.25 um gave 6.8 % more current
+  than the table, through the narrow-width effect of the 2 um sinks. The
+  H1 groups are now whole units of 5 um fingers.

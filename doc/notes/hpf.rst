@@ -10,37 +10,44 @@ goshrx_hpf1 and goshrx_hpf2 design notes
 
 goshrx_hpf1 holds H1 and the N1 network. H1 (XMH1, PMOS 100/0.13 um,
 body on its source) takes X through a 5.6 pF coupling capacitor. Its gate
-sits 72 mV (144 mV with hr_band high) above vss, from the ibn_h1g current
-in a 3.6 kohm resistor below an NMOS diode that holds the pin. H1's
-saturation margin is about the gate level plus its threshold less N1, so
-the gate level sets the margin at fast_hot, where the threshold is lowest
-and N1 highest. The gate cannot go much higher, because with hr_band high
-at slow_cold S1 then sits at 0.79 V and leaves 0.29 V for the source
-current. The source current comes from a PMOS mirror of ibp_h1 (1:44,
-44 fingers of 6.86/0.25 um with both bulks on vdd, so that the pair shares
-one interdigitated row) whose drain is H1's source node S1 itself. Its gate is filtered to vdd (20 kohm and 2.4 pF) and it is
-degenerated at vdd by 32 ohm. The C1 array sits between S1 and vss: 31
-unit capacitors of 59 fF, each with its own 8/0.13 um NMOS switch at the
-vss end, the units of bit k switched by h1_b<k>. The fixed capacitance at
-S1 (source device drain and open switches, 0.31 pF) is the array's offset.
+sits 90 mV (108 mV in state 2, 126 mV in state 3) above vss, from the
+ibn_h1g current in a 3.6 kohm resistor below an NMOS diode that holds the
+pin. H1's saturation margin is about the gate level plus its threshold
+less N1, so the gate level sets the margin at fast_hot, while at
+slow_cold the gate sets how much of the supply is left to the H1 source.
+The source current comes from a PMOS mirror of ibp_h1 (1:44, 44 fingers
+of 6.86/0.25 um with both bulks on vdd, so that the pair shares one
+interdigitated row) whose drain is H1's source node S1 itself. Its gate is
+filtered to vdd (20 kohm and 2.4 pF) and it is degenerated at vdd by
+32 ohm. It carries 1.32 mA in states 0 and 1, 1.76 mA in state 2 and
+2.86 mA in state 3 at tt. The C1 array sits between S1 and vss: 31 unit
+capacitors of 59 fF, each with its own 8/0.13 um NMOS switch at the vss
+end, the units of bit k switched by h1_b<k>. Three groups of the same
+units (4, 7 and 6) with their own switches on bl1, bl2 and bl3 add
+capacitance at S1 below states 1, 2 and 3.
 
-N1 is R1 (820 ohm) to vss beside a series Cz (2.2 pF) and Rz (4.7 kohm),
-and an NMOS sink (mirror of ibn_n1, 37 fingers of 2.8/0.25 um with 72 ohm
-at vss, about 1:33 in current because the output runs at 0.2 V from drain
-to source against the diode's 0.5 V)
-that carries 0.75 of H1's current, so R1 drops 0.17 V (0.27 V with hr_band
-high) at tt. In band the network is 700 ohm beside N1's own capacitance.
+N1 is R1 to vss beside a series Cz (2.2 pF) and Rz (4.7 kohm), and an
+NMOS sink (mirror of ibn_n1, 74 fingers of 2.8/0.25 um against a
+two-finger diode, 36 ohm at vss, about 1:33 in current because the output
+runs at 0.3 V from drain to source against the diode's 0.5 V) that takes
+H1's current less about 0.3 V over R1. R1 is 2.09 kohm in state 0, 530 ohm
+in states 1 and 2 with a 590 ohm leg switched on by bh1, and 410 ohm in
+state 3 with a 1.51 kohm leg switched on by bh3. Each leg's switch is a
+sixth of its leg at slow_cold, so that an open leg hangs a few fF on N1.
+A 90 fF capacitor on bl1 loads N1 in state 0.
 
 goshrx_hpf2 holds H2 (XMH2, NMOS 104/0.13 um), coupled from N1 by 1.7 pF.
 The ibn_h2g line is held by an NMOS diode and copied through a PMOS pair
 into a 1:40 replica of H2 stacked on an NMOS diode. The top of that stack
 biases H2's gate through 30 kohm, so S2 sits near 0.28 V at the sink's
-drain while the pin stays between 0.39 and 0.51 V. The H2 sink is a 1:40
-mirror of ibn_h2 (156/0.25 um, 50 ohm at vss) on S2, with its gate
-filtered to vss. The C2 array (31 units of 135 fF with 20/0.13 um
-switches) and a fixed 0.45 pF sit between S2 and vss. The swap sink is a
-copy of the H2 sink on OUT, fed from ibn_swap, so it draws H2's current
-from OUT while rejection is off.
+drain. The H2 sink is a 1:40 mirror of ibn_h2 (156/0.25 um, 50 ohm at
+vss) on S2, with its gate filtered to vss, and carries 1.11 mA in states
+0 and 1, 1.94 mA in state 2 and 2.72 mA in state 3 at tt. The C2 array
+(31 units of 68 fF with 10/0.13 um switches) and a fixed 0.23 pF sit
+between S2 and vss, and three groups of C2 units (2, 4 and 5) on bl1, bl2
+and bl3 add capacitance below states 1, 2 and 3. The swap sink is a copy
+of the H2 sink on OUT, fed from ibn_swap, so it draws H2's current from
+OUT while rejection is off.
 
 Every current source of the H path connects straight to its signal node,
 with only its gate filtered, because a source fed through 100 ohm and
@@ -48,7 +55,9 @@ with only its gate filtered, because a source fed through 100 ohm and
 
 Both cells are hand-written netlists with one instance for each array
 unit, so that each unit draws its own mismatch and the layout draws each.
-The model fit reads the sizes it needs from their instance lines.
+The model fit reads the sizes it needs from their instance lines, and
+finds the band-state groups and R1 legs by the lines that gate their
+switches.
 
 2. Ports
 --------
