@@ -50,7 +50,7 @@ def noise_deck(band, points, vdd):
 def noise_figures(band, points, env):
     """Noise figure and the H cells' share of the output noise at each point."""
     name = f"grid_noise_{band}"
-    text = spice.run(name, noise_deck(band, points, env["vdd"]), env=env)
+    text = spice.run(name, noise_deck(band, points, env["vdd"]), env=env, nodeset=True)
     gains = {}
     for line in text.splitlines():
         words = line.split()

@@ -360,3 +360,27 @@ four band states.
    * - The model bench stopped with a key error in the band-state loop.
      - The bench still listed the fit pairs of two bands.
      - It takes the states from the fit (modelfit.STATES).
+   * - The first CI run of the four states took 2039 s, and the sign-off
+       of goshrx alone 1672 s.
+     - Every operating point of the command benches started from nothing
+       and ended in gmin stepping, about 470 Newton iterations or 1.5 s on
+       the whole circuit, and the in-place model run alone holds 54 of
+       them. The function bench's tones were a PWL with a corner every
+       5 ps, after each of which ngspice takes about four short steps.
+       The function bench with power-up, which runs alone, took 17 min.
+     - A first run of each deck's circuit gives its operating point, and
+       the deck starts every later one from it as a nodeset, one in-place
+       run a state. The trim bench at fast_hot printed the same figures in
+       3.0 min against 5.1 min. Without power-up the tones are two sine
+       sources (0.02 dB from the PWL's figures, 2.1 min against 8.2 min).
+   * - The fault run stopped with a rejected hunk of sub_header_digit.
+     - The patch still held the release's 4400 um header.
+     - It was made again against the 5500 um header.
+   * - source_headroom read -0.095 V at fast_hot and -0.015 V at
+       slow_cold.
+     - In state 3 at fast_hot the H2 sink is 96 mV short of saturation,
+       with OUT at 0.51 V, and at slow_cold the H1 source 14 mV. Three
+       attempts (doc/attempts/source_headroom_1 to 3) freed the sources
+       but raised the noise figure at 1.9 GHz over 5 dB at slow_cold.
+     - The row stays in signoff/pending. It needs the SUB's rail biased
+       from a PMOS replica, so that OUT follows the corner.

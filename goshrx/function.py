@@ -23,17 +23,22 @@ RIPPLE_CLOCK_HZ = 77e6
 RIPPLE_PEAK = 4e-3
 RIPPLE_EDGE = 0.5e-9
 RIPPLE_SEED = 1
-POWER_UP_MAX_STEP = 1e-9
+POWER_UP_MAX_STEP = 2e-9
 
 
-def tone_source(start, stop):
-    """Both tones as one PWL from the port's EMF, sampled every STEP.
+def tone_source(start, stop, full):
+    """Both tones from the port's EMF.
 
-    The PWL corners also hold the transient's step at STEP while the tones
-    are on, which the sine sources alone would not.  Its time stamps count
-    from zero and the source is delayed by td, because stamps written from
-    21 us on would resolve only 10 ps against the 5 ps sample.
+    Without power-up the maximum step is STEP throughout, and the tones are
+    two sine sources in series.  After power-up, which runs with a longer
+    maximum step, they are one PWL sampled every STEP, whose corners hold the
+    step at STEP while the tones are on.  Its time stamps count from zero and
+    the source is delayed by td, because stamps written from 21 us on would
+    resolve only 10 ps against the 5 ps sample.
     """
+    if not full:
+        return (f"Vs  src  tone 0 sin(0 {TONE_EMF:g} {WANTED_HZ:g})\n"
+                f"Vs3 tone 0    0 sin(0 {TONE_EMF:g} {BLOCKER_HZ:g})")
     times = np.arange(0.0, stop - start + STEP / 2, STEP)
     values = TONE_EMF * (np.sin(2 * np.pi * WANTED_HZ * times) + np.sin(2 * np.pi * BLOCKER_HZ * times))
     body = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
@@ -72,7 +77,7 @@ def run(name, full=False):
     start = RAMP + BIAS_WAIT if full else 0.0
     stop = start + SETTLE + RECORD
     deck = fixture(vdd, choice["h1"], choice["h2"], enable=1, band=BAND,
-                   rf_source=tone_source(start, stop),
+                   rf_source=tone_source(start, stop, full),
                    supply_source=supply_ramp(vdd) if full else None)
     if full:
         deck += ripple_source(stop) + "\n"

@@ -36,6 +36,8 @@ AGREEMENT_F1_HZ = [0.5e9, 0.6e9, 1.0e9, 1.6e9]
 FIT_CODES = {0: [0, 1, 2, 4, 8, 12, 16, 31], 1: [0, 4, 16, 31], 2: [0, 4, 16, 31], 3: [0, 1, 4, 16, 31]}
 NULL_PAIRS = {0: [(24, 24), (8, 8)], 1: [(24, 24), (10, 8)], 2: [(20, 20), (8, 8)], 3: [(12, 12), (4, 4)]}
 MAX_EVALUATIONS = 80
+# weight of the in-place points nearest f1 and 3f1 of the agreement rows
+ROW_WEIGHT = 6.0
 
 # bias lines of the H path, in the order of the cell ports
 LINES = ["ibp_h1", "ibn_h1g", "ibn_n1", "ibn_h2", "ibn_h2g"]
@@ -154,13 +156,13 @@ def block_text(name):
 # runs
 # ---------------------------------------------------------------------------
 
-def run(name, deck, env):
+def run(name, deck, env, nodeset=False):
     """spice.run, and a failed analysis also fails the run.
 
     A failed AC point leaves the vectors of the one before, which the
     output lines would print again as its result.
     """
-    text = spice.run(name, deck, env=env)
+    text = spice.run(name, deck, env=env, nodeset=nodeset)
     log = (env["dir"] / f"{name}.log").read_text()
     stale = [line for line in log.splitlines() if STALE.search(line)]
     if stale:
@@ -195,6 +197,12 @@ def agreement_freqs(band):
     return [3 * f1 for f1 in AGREEMENT_F1_HZ if model.band_for(f1) == band]
 
 
+def row_freqs(band):
+    """f1 and 3f1 of the agreement rows of a state."""
+    wanted = [f1 for f1 in AGREEMENT_F1_HZ if model.band_for(f1) == band]
+    return wanted + [3 * f1 for f1 in wanted]
+
+
 def points(pairs):
     """Every (band, h1, h2, frequency) at which the H path is compared for these pairs
     (one list for every state, or one per state)."""
@@ -224,10 +232,10 @@ def sweep_freqs(sweep):
 # in place: main path, bias levels and the H path in the top level
 # ---------------------------------------------------------------------------
 
-def inplace_deck(vdd, pairs, noise=False):
-    """Top level with rejection on: the DC levels, g_sub and the H path at
-    each pair of each band with OUT shorted for AC, then the gain and X with
-    rejection off (and the noise, when asked for).
+def inplace_deck(vdd, pairs, band, noise=False):
+    """Top level in one band state with rejection on: the DC levels, g_sub
+    and the H path at each pair with OUT shorted for AC, then the gain and
+    X with rejection off (and the noise, when asked for).
 
     g_sub is the current into the short with H2's gate at AC ground, and the
     H path is g_sub less that current with H2 running.  Both are taken with
@@ -236,33 +244,30 @@ def inplace_deck(vdd, pairs, noise=False):
     """
     levels = {line: f"xdut.xcore.{line}" for line in LINES + ["n1"]}
     levels.update(out="out", x="xdut.x", s1="xdut.xcore.xhpf1.s1")
-    control = []
-    for band in STATES:
-        control += alter_lines(vdd, MIDDLE, MIDDLE, enable=1, band=band)
-        control += ["alter cshort = 1", "op"]
-        if band == 0:
-            control += reference_check().strip().splitlines()
+    control = ["alter cshort = 1", "op"]
+    if band == 0:
+        control += reference_check().strip().splitlines()
 
-        # rejection on: levels, g_sub, H path
-        for name, node in levels.items():
-            control += [f"let level = v({node})", f'echo "LEVEL {band} {name} $&level"']
-        control += ["alter cgate2 = 1", sweep_line(MAIN_SWEEP),
-                    "let gsub = -i(vshort) / v(xdut.x)", f"wrdata gsub_{band}.txt gsub",
-                    "alter cgate2 = 1e-18"]
-        for index, (h1, h2) in enumerate(pairs[band]):
-            control.append(code_lines(vdd, h1, h2))
-            control += [sweep_line(H_SWEEP), "let short = -i(vshort) / v(xdut.x)",
-                        f"wrdata pair_{band}_{index}.txt short"]
+    # rejection on: levels, g_sub, H path
+    for name, node in levels.items():
+        control += [f"let level = v({node})", f'echo "LEVEL {band} {name} $&level"']
+    control += ["alter cgate2 = 1", sweep_line(MAIN_SWEEP),
+                "let gsub = -i(vshort) / v(xdut.x)", f"wrdata gsub_{band}.txt gsub",
+                "alter cgate2 = 1e-18"]
+    for index, (h1, h2) in enumerate(pairs[band]):
+        control.append(code_lines(vdd, h1, h2))
+        control += [sweep_line(H_SWEEP), "let short = -i(vshort) / v(xdut.x)",
+                    f"wrdata pair_{band}_{index}.txt short"]
 
-        # rejection off
-        control += ["alter vhr_en dc = 0", "alter cshort = 1e-18", code_lines(vdd, MIDDLE, MIDDLE),
-                    sweep_line(MAIN_SWEEP), "let mixv = v(mix)", "let xv = v(xdut.x)",
-                    f"wrdata main_{band}.txt mixv xv"]
-        if noise:
-            control += [f"noise v(mix) vs lin {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} {NOISE_SWEEP[2]:g}",
-                        "setplot previous",
-                        f"wrdata noise_{band}.txt onoise_spectrum"]
-    deck = fixture(vdd, MIDDLE, MIDDLE, enable=1, band=0)
+    # rejection off
+    control += ["alter vhr_en dc = 0", "alter cshort = 1e-18", code_lines(vdd, MIDDLE, MIDDLE),
+                sweep_line(MAIN_SWEEP), "let mixv = v(mix)", "let xv = v(xdut.x)",
+                f"wrdata main_{band}.txt mixv xv"]
+    if noise:
+        control += [f"noise v(mix) vs lin {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} {NOISE_SWEEP[2]:g}",
+                    "setplot previous",
+                    f"wrdata noise_{band}.txt onoise_spectrum"]
+    deck = fixture(vdd, MIDDLE, MIDDLE, enable=1, band=band)
     deck += """
 * AC short on OUT, opened for the gain runs
 Vshort out   short 0
@@ -270,10 +275,6 @@ Cshort short 0     1e-18
 
 * AC ground on H2's gate for the g_sub runs
 Cgate2 xdut.xcore.xhpf2.g2 0 1e-18
-
-* Every code needs its own operating point, and the first Newton attempt
-* ends in gmin stepping anyway.
-.options noopiter
 """
     return deck + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
@@ -678,14 +679,17 @@ def corner_model(table, name="fit"):
 # fit of the free parameters to the H path in place
 # ---------------------------------------------------------------------------
 # Free parameters: gm of H1 and H2 in each band state, the capacitance of
-# each bit of both arrays, fixed capacitance at S1, S2, N1 and both gates,
-# and conductance at N1 and S1.  The fixed capacitances absorb the open
-# switches, whose gates the code drivers hold only through their output
-# resistance, and the wiring of a drawn block.
+# each bit of both arrays, fixed capacitance at S1, S2 and N1 in each band
+# state and at both gates, and conductance at N1 and S1.  The fixed
+# capacitances absorb the open switches, whose gates the code drivers hold
+# only through their output resistance, and the wiring of a drawn block.
+# They are fitted per state because each state closes its own capacitor
+# groups and R1 legs, whose switches and wiring the block run does not see.
 
 FREE = ([f"gm1_{band}" for band in STATES] + [f"gm2_{band}" for band in STATES]
         + [f"bit1_{bit}" for bit in range(BITS)] + [f"bit2_{bit}" for bit in range(BITS)]
-        + ["c_s1", "c_s2", "c_n1", "c_g1", "c_g2", "g_n1", "g_s1"])
+        + [f"c_{node}_{band}" for node in ("s1", "s2", "n1") for band in STATES]
+        + ["c_g1", "c_g2", "g_n1", "g_s1"])
 CAP_UNIT = 1e-13
 CONDUCTANCE_UNIT = 1e-4
 REGULARISE = 0.01
@@ -697,15 +701,15 @@ def apply(table, free):
     trial = copy.deepcopy(table)
     trial["c1"]["bits"] = [math.exp(values[f"bit1_{bit}"]) for bit in range(BITS)]
     trial["c2"]["bits"] = [math.exp(values[f"bit2_{bit}"]) for bit in range(BITS)]
-    trial["c1"]["fixed"] += values["c_s1"] * CAP_UNIT
-    trial["c2"]["fixed"] += values["c_s2"] * CAP_UNIT
     for band in STATES:
         entry = trial["bands"][band]
         entry["h1"]["gm"] *= math.exp(values[f"gm1_{band}"])
         entry["h2"]["gm"] *= math.exp(values[f"gm2_{band}"])
         entry["h1"]["c_gate"] += values["c_g1"] * CAP_UNIT
         entry["h2"]["c_gate"] += values["c_g2"] * CAP_UNIT
-        entry["n1"]["c_node"] += values["c_n1"] * CAP_UNIT
+        entry["h1"]["c_source"] += values[f"c_s1_{band}"] * CAP_UNIT
+        entry["h2"]["c_source"] += values[f"c_s2_{band}"] * CAP_UNIT
+        entry["n1"]["c_node"] += values[f"c_n1_{band}"] * CAP_UNIT
         entry["n1"]["g_sink"] += values["g_n1"] * CONDUCTANCE_UNIT
         entry["h1"]["g_source"] += values["g_s1"] * CONDUCTANCE_UNIT
     return trial
@@ -714,15 +718,14 @@ def apply(table, free):
 def bounds(table):
     """Bounds that keep every capacitance and conductance positive in every state."""
     entries = [table["bands"][band] for band in STATES]
-    c_s1 = min(entry["h1"]["c_source"] for entry in entries) + table["c1"]["fixed"]
-    c_s2 = min(entry["h2"]["c_source"] for entry in entries) + table["c2"]["fixed"]
-    c_n1 = min(entry["n1"]["c_node"] for entry in entries)
     g_n1 = min(entry["n1"]["g_sink"] for entry in entries)
     g_s1 = min(entry["h1"]["g_source"] for entry in entries)
     lower = [-0.5] * (2 * len(STATES)) + [-0.4] * (2 * BITS)
-    lower += [-0.9 * c_s1 / CAP_UNIT, -0.9 * c_s2 / CAP_UNIT, -0.9 * c_n1 / CAP_UNIT, 0.0, 0.0,
-              -0.9 * g_n1 / CONDUCTANCE_UNIT, -0.9 * g_s1 / CONDUCTANCE_UNIT]
-    upper = [0.5] * (2 * len(STATES)) + [0.4] * (2 * BITS) + [5.0] * 5 + [20.0, 50.0]
+    lower += [-0.9 * (entry["h1"]["c_source"] + table["c1"]["fixed"]) / CAP_UNIT for entry in entries]
+    lower += [-0.9 * (entry["h2"]["c_source"] + table["c2"]["fixed"]) / CAP_UNIT for entry in entries]
+    lower += [-0.9 * entry["n1"]["c_node"] / CAP_UNIT for entry in entries]
+    lower += [0.0, 0.0, -0.9 * g_n1 / CONDUCTANCE_UNIT, -0.9 * g_s1 / CONDUCTANCE_UNIT]
+    upper = [0.5] * (2 * len(STATES)) + [0.4] * (2 * BITS) + [5.0] * (3 * len(STATES) + 2) + [20.0, 50.0]
     return lower, upper
 
 
@@ -736,7 +739,10 @@ def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
 
     Each point is weighted by the H path over g_sub there, capped at 1, so
     that the points near the null count most and those far below it, where
-    the H path hardly moves the gain, count little.
+    the H path hardly moves the gain, count little.  The points nearest f1
+    and 3f1 of the agreement rows count ROW_WEIGHT times more, because the
+    trimmed rejection is a ridge whose top a small error there moves by
+    several LSB.
     """
     freqs, measured = h_data
     codes = {band: np.array(pairs[band]) for band in STATES}
@@ -748,6 +754,9 @@ def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
         reference = corner_model(table)
         scale = np.array([abs(complex(model.g_sub(freqs[index], reference, band))) for index in selected[band]])
         weights[band] = np.minimum(1.0, np.abs(targets[band]) / scale[:, None])
+        for freq in row_freqs(band):
+            nearest = int(np.argmin([abs(freqs[index] - freq) for index in selected[band]]))
+            weights[band][nearest] *= ROW_WEIGHT
 
     def residual(free):
         corner = corner_model(apply(table, free))
@@ -802,7 +811,9 @@ def fit_corner(env, extra_pairs=(), noise=False):
     read = cells()
     fitting = {band: fit_pairs(band) for band in STATES}
     pairs = {band: list(dict.fromkeys(fitting[band] + list(extra_pairs))) for band in STATES}
-    text = run("model_inplace", inplace_deck(vdd, pairs, noise), env)
+    # one run a band state, each started from its own operating point
+    text = "".join(run(f"model_inplace_b{band}", inplace_deck(vdd, pairs, band, noise), env, nodeset=True)
+                   for band in STATES)
     levels, noise_power, main, short, h_data = parse_inplace(text, env["dir"], pairs, noise)
     main_path = {band: main_parameters(main, short, noise_power, band) for band in STATES}
 

@@ -15,7 +15,7 @@ import re
 import select
 import subprocess
 
-from goshrx import spice
+from goshrx import model, spice
 from goshrx.fixture import alter_lines, fixture, reference_check
 
 # the detector's scale: EMF-referred power gain of 1 reads 2^20
@@ -23,6 +23,7 @@ FULL_SCALE = 2 ** 24 - 1
 UNIT_GAIN_READING = 2 ** 20
 REPLY_GUARD_S = 600
 END = "@@reading-end@@"
+MIDDLE = 16
 READING = re.compile(r"^\s*reading\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -62,8 +63,10 @@ class Reader:
         includes = [f".include {env['header']}", f".include {env['netlist']}"]
         includes += [f".include {spice.ROOT / level}" for level in spice.TOP_LEVELS]
         body = fixture(env["vdd"], 0, 0, enable=0, band=0)
-        # every code pair needs its own operating point, so go straight to gmin stepping
-        deck = f"{name}\n" + "\n".join(includes) + "\n" + body + "\n.options noopiter\n.end\n"
+        # each reading's operating point starts from the band state's own, rejection on
+        start = fixture(env["vdd"], MIDDLE, MIDDLE, enable=1, band=model.band_for(blocker_hz / 3))
+        body += "\n" + spice.nodeset_lines(f"{name}_op", start, env)
+        deck = f"{name}\n" + "\n".join(includes) + "\n" + body + "\n.end\n"
         self.path = folder / f"{name}.sp"
         self.path.write_text(deck)
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, bufsize=0,

@@ -19,6 +19,10 @@ FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|singular matrix|
                    r"simulation interrupted|no such vector|measure .* failed")
 
 
+# fixture's control pins and their drivers
+DRIVEN = re.compile(r"^(drv_|hr_en$|hr_band\d$|h[12]_b\d$)")
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -47,16 +51,22 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(name, body, env=None, timeout=3600, levels=TOP_LEVELS):
+def run(name, body, env=None, timeout=3600, levels=TOP_LEVELS, nodeset=False):
     """Run one deck in the corner's folder and return its standard output.
 
     The deck gets the corner header, the leaf blocks and the levels above.
-    Any ngspice error, a non-zero exit or a fatal line in the log raises.
+    With nodeset, a first run finds the operating point of the deck's
+    circuit as it stands, and the deck starts every later operating point
+    from it (see nodeset_lines).  Any ngspice error, a non-zero exit or a
+    fatal line in the log raises.
     """
     env = env or environment()
     folder = env["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    if nodeset:
+        circuit, control = split_control(body)
+        body = circuit + "\n" + nodeset_lines(f"{name}_op", circuit, env, timeout, levels) + control
     includes = [f".include {env['header']}", f".include {env['netlist']}"]
     includes += [f".include {ROOT / level}" for level in levels]
     deck = f"{name}\n" + "\n".join(includes) + "\n" + body.strip() + "\n.end\n"
@@ -74,6 +84,55 @@ def run(name, body, env=None, timeout=3600, levels=TOP_LEVELS):
         tail = "\n".join(bad[:5]) or log[-1500:]
         raise SpiceError(f"{name}: ngspice failed (exit {done.returncode})\n{tail}")
     return done.stdout
+
+
+def split_control(body):
+    """A deck body as its circuit and its control block."""
+    index = body.find("\n.control")
+    if index < 0:
+        raise SpiceError("nodeset: the deck has no control block")
+    return body[:index], body[index:]
+
+
+def nodeset_lines(name, circuit, env, timeout=3600, levels=TOP_LEVELS):
+    """.nodeset lines for every node of a circuit at its operating point.
+
+    ngspice starts each operating point from scratch, which on the whole
+    circuit ends in gmin stepping after about 500 iterations.  Started from
+    a solved point of the same circuit, Newton needs a handful for a code
+    pair or a band state's neighbour, and the solution is the same, because a
+    nodeset is released before the last iterations.  The control pins and
+    their drivers change from analysis to analysis, so they are left free.
+    """
+    control = f"\n.options noopiter\n.control\nop\nprint all > {name}.txt\n.endc\n"
+    run(name, circuit + control, env=env, timeout=timeout, levels=levels)
+    path = env["dir"] / f"{name}.txt"
+    if not path.exists():
+        raise SpiceError(f"{name}: no operating point written")
+    return nodeset_from_print(path.read_text(), name)
+
+
+def nodeset_from_print(text, name="nodeset"):
+    """.nodeset lines from the 'print all' of an operating point.
+
+    Branch currents and device-internal nodes (names with '#') have no
+    nodeset, and the fixture's driven pins are left free.
+    """
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+) = (\S+)\s*$", line)
+        if not match:
+            continue
+        node, value = match.groups()
+        if "#" in node or DRIVEN.match(node):
+            continue
+        try:
+            lines.append(f".nodeset v({node})={float(value):.6g}")
+        except ValueError as exc:
+            raise SpiceError(f"{name}: garbled node voltage: {line.strip()}") from exc
+    if not lines:
+        raise SpiceError(f"{name}: no node voltages in the operating point")
+    return "\n".join(lines) + "\n"
 
 
 def figures(text):

@@ -66,10 +66,6 @@ def sweep_deck(name, band, codes, vdd):
                     "let mixv = v(mix)",
                     f"wrdata {name}_{index}.txt mixv"]
     deck = fixture(vdd, first[0], first[1], enable=1, band=band)
-    # Every pair needs its own operating point.  Going straight to gmin
-    # stepping, which the first Newton attempt ends in anyway, saves a third
-    # of the run with an extracted LNA.
-    deck += "\n.options noopiter\n"
     return deck + "\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
@@ -83,7 +79,7 @@ def parse_headroom(text):
 
 def run_pairs(name, band, codes, env):
     """One ngspice run: the grid, the rejection-off gain and the gain at each pair, and H1's source-drain voltage."""
-    text = spice.run(name, sweep_deck(name, band, codes, env["vdd"]), env=env)
+    text = spice.run(name, sweep_deck(name, band, codes, env["vdd"]), env=env, nodeset=True)
     vsd = parse_headroom(text)
     freqs, values = spice.read_wrdata(env["dir"] / f"{name}_off.txt", 1)
     off = values[:, 0]

@@ -130,7 +130,7 @@ def test_fit_recovers_known_parameters(gm1, bit2):
     free = np.zeros(len(modelfit.FREE))
     free[modelfit.FREE.index("gm1_0")] = gm1
     free[modelfit.FREE.index("bit2_3")] = bit2
-    free[modelfit.FREE.index("c_s1")] = 0.3
+    free[modelfit.FREE.index("c_s1_0")] = 0.3
     truth = modelfit.apply(base, free)
     pairs = {band: modelfit.fit_pairs(band) for band in modelfit.STATES}
     fitted, found = modelfit.fit_inplace(base, synthetic(truth, pairs), pairs)

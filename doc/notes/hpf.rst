@@ -109,6 +109,11 @@ The tables give the ports in netlist order.
 3. Operating point
 ------------------
 
+The operating point and the figures of sections 3 to 5 are those of the
+one-band-bit release (hr_band low and high). The band states' currents
+are in section 1 and their figures in the datasheet and the reach notes,
+section 7.
+
 The table gives the operating point in the top level with rejection on,
 from the model fit of the trim bench: node levels in place, device values
 from the schematic of the cells at those levels. The lines come from the

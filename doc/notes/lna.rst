@@ -58,6 +58,12 @@ state.
      - 7.0, 8.4
      - not run
 
+The SUB's operating points below are those of the one-band-bit release,
+in which the 2.2 mA header fed both the SUB NMOS and H2. In the band states
+the header carries 2.4 to 4.0 mA at tt, following H2's current, so the
+SUB NMOS keeps about 1.3 mA in every state and mode (the states bench
+checks the header line against its table).
+
 2. Operating point
 ------------------
 

@@ -9,22 +9,24 @@ capacitively degenerated stages, each trimmed by a 5-bit cap_cmim array, and
 injects it into the output with the opposite sign, so that a blocker at three
 times the wanted frequency cancels while the wanted signal passes. The filter
 capacitors sit only in the H stages' sources and never load the signal path.
-The output drives the RF port of a quadrature passive mixer. A self-biased
-beta-multiplier reference biases every stage through RC-filtered mirrors, and
-no signal-carrying PMOS has its source on the supply, which goshrx shares with
-a noisy digital baseband. The codes are trimmed on chip by hr_search, a
-synthesised SystemVerilog search that steps the two arrays one LSB at a time
-toward the lowest baseband power of a tone at 3f1, starting from the model's
-code pair for the band.
+The output drives the RF port of a quadrature passive mixer. Four band
+states, set by two band bits from the LO plan, scale the H currents and R1 and
+switch groups of array units, so that the two arrays hold the null over the
+whole band. A self-biased beta-multiplier reference biases every stage through
+RC-filtered mirrors, and no signal-carrying PMOS has its source on the supply,
+which goshrx shares with a noisy digital baseband. The codes are trimmed on
+chip by hr_search, a synthesised SystemVerilog search that steps the two
+arrays one LSB at a time toward the lowest baseband power of a tone at 3f1,
+starting from the model's code pair for the band state.
 
 ```
  RFIN ──┬──[LNA]──X──┬──────────────[SUB]──── OUT ──► mixer RF port
    50 Ω │   Rf ◄──┘  └─Cc─[H1]─N1─Cc─[H2]──────┘ (current into OUT)
         │               C1<4:0>     C2<4:0>
         │                  ▲           ▲
-        │   [hr_search]────┴───────────┴── hr_en, hr_band ◄── registers
+        │   [hr_search]────┴───────────┴── hr_en, hr_band[1:0] ◄── registers
         │        ▲ meas_req / meas_valid, power at 3f1 ◄── baseband
- VDD ───┴─[BIAS: beta multiplier, start-up, RC-filtered mirrors]──► every stage
+ VDD ───┴─[BIAS: beta multiplier, band-state decode, switched mirrors]──► every stage
 ```
 
 ## 1 Results
@@ -106,7 +108,7 @@ SG13G2 kit under PDK_ROOT and signoff of the chip workplace):
 | Command | What it does |
 |---|---|
 | `make run` | installs the Python packages and runs the main job, the two-tone function bench at the typical corner at the code that hr_search finds on the circuit |
-| `make test` | installs the Python packages, builds the gm/ID tables, the reach study, the drawn core and its extracted netlists, runs the unit tests and `signoff run` on every configuration in signoff/ |
+| `make test` | installs the Python packages, builds the gm/ID tables, the drawn core and its extracted netlists, runs the unit tests and `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs make and GNU time (which the flow wraps around each step) where they are missing, and calls `make test`. One bench at one corner is `make sim BENCH=ac CORNER=tt`.
 Two kinds of file are generated and committed with their generators: the
