@@ -59,9 +59,11 @@ signoff: all
 fit: deps extract
 	$(PYTHON) tools/fit_model.py
 
-# datasheet plots from the last sign-off run (make test first)
-plots: deps
-	$(PYTHON) tools/plot_datasheet.py
+# datasheet plots: the grid tables of the last sign-off run (make test
+# first) and the curves bench, which CI does not run, at the three corners
+plots: deps extract
+	$(SIGNOFF) sim signoff/goshrx.toml curves --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/curves
+	$(PYTHON) tools/plot_datasheet.py --run build/signoff/goshrx/spec --run build/curves/spec
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
 BENCH  ?= ac

@@ -125,8 +125,7 @@ def main():
     figures["nf_worst_h_share_pct"] = 100 * noise[worst_noise][1]
     figures["h1_headroom_v"] = min(ring["headroom_v"] for ring in rings.values())
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -159,8 +159,7 @@ def main():
     for label, share in shares.items():
         figures[f"noise_{label}_pct"] = share
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":

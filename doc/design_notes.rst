@@ -149,11 +149,12 @@ release unless a bench is named.
 
 Each block's shortest bench ran once, outside CI, at the crossings that
 the specification's ranges allow (``make crossed``, which runs ref, start,
-ac, psrr, stab, hpass, model, trim and range from signoff/extra/crossed.toml
-without mismatch, goshrx_lna and goshrx_hpf1 extracted; range ran in a
-second call of the same command). The corners are
-ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_cold_low (ff, -20 C,
-1.08 V, passives bcs), ff_hot_low (ff, 85 C, 1.08 V, passives bcs),
+ac, psrr, stab, hpass, states, model, trim and grid from
+signoff/extra/crossed.toml without mismatch, goshrx_lna and goshrx_hpf1
+extracted, at commit e423338's design; trim ran again in a second call
+after the model fit took its fixed capacitance per band state). The
+corners are ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_cold_low (ff,
+-20 C, 1.08 V, passives bcs), ff_hot_low (ff, 85 C, 1.08 V, passives bcs),
 ss_passive_bcs (ss, -20 C, 1.08 V, passives bcs) and ff_passive_wcs (ff,
 85 C, 1.32 V, passives wcs). The table gives the worst crossing of each
 row.
@@ -168,66 +169,86 @@ row.
      - Outcome
    * - gain
      - at least 10 dB
-     - 13.45 dB, ff_cold_low
+     - 16.46 dB, ff_cold_low
      - met
    * - s11_off, s11_on
      - at most -8 dB
-     - -9.35 and -9.55 dB, ff_passive_wcs
+     - -9.36 and -9.50 dB, ff_passive_wcs
      - met
    * - noise_figure
      - at most 5 dB
-     - 4.01 dB, ff_hot_low
+     - 4.10 dB, ss_hot_low
      - met
    * - supply_gain
      - at most -3 dB
-     - -6.01 dB, ss_hot_low
-     - met, stretch of -10 dB missed; kept as the row supply_gain_slow_hot
-       (slow_cold at 85 C)
+     - -6.93 dB, ss_hot_low, and -2.95 dB with the row supply_gain_slow_hot
+       moved to 85 C at ss_passive_bcs
+     - missed at ss_passive_bcs at 85 C, with rejection off in state 3,
+       where the swap sink carries H2's current; the locked corners cannot
+       set slow transistors with bcs passives, so it stands in
+       signoff/pending as an own item
    * - reference_line
      - at most 5 %
-     - 1.13 %, ss_passive_bcs
+     - 1.14 %, ss_passive_bcs
      - met
    * - stability
      - at least 45 deg
-     - 83.0 deg, ss_passive_bcs
+     - 83.4 deg, ss_passive_bcs
      - met
    * - startup
      - at most 20 us
-     - 6.41 us, ss_hot_low
+     - 6.38 us, ss_hot_low
      - met
    * - h1_highpass
      - at least 30 deg
-     - 40.1 deg, ss_hot_low
+     - 37.0 deg, ss_hot_low
+     - met
+   * - band_lines
+     - at most 5 %
+     - 3.68 %, ss_passive_bcs
      - met
    * - rejection_0g5, _1g0, _1g6
      - at least 15 dB
-     - 23.3, 27.5 and 20.3 dB (ff_passive_wcs, ss_passive_bcs,
-       ff_passive_wcs)
+     - 16.1, 18.1 and 15.9 dB (ff_passive_wcs, ff_passive_wcs,
+       ff_hot_low)
      - met
-   * - wanted_loss rows
-     - at most 3 dB
-     - 2.79 dB at 1.6 GHz, ff_passive_wcs
+   * - wanted_loss rows, wanted_loss_grid, wanted_gain_grid
+     - at most 3 dB, at least -1 dB
+     - 1.77 dB at 1.6 GHz, ff_hot_low, and -0.94 dB, ss_passive_bcs
      - met
    * - h1_headroom
      - at least 0.1 V
-     - 0.116 V, ff_passive_wcs
+     - 0.107 V, ff_passive_wcs
      - met
    * - model_agreement, array_steps
      - at most 1 dB, 0.5 LSB
-     - 0.23 dB, ss_passive_bcs, and under 0.001 LSB
+     - 0.20 dB, ss_hot_low, and under 0.001 LSB
      - met
+   * - range_grid, range_edges
+     - at least 15 dB
+     - 15.38 dB, ff_hot_low
+     - met, stretch of 20 dB missed at every crossing
+   * - noise_figure_grid
+     - at most 5 dB
+     - 5.32 dB at 2.0 GHz, ss_hot_low, and 5.11 dB, ff_passive_wcs
+     - missed; ss_hot_low is kept as the row noise_figure_grid_slow_hot
+       (slow_cold at 85 C), and ff_passive_wcs, which the locked corners
+       cannot set, as an own item in signoff/pending
    * - model_miss rows
      - at most 1 LSB
-     - 2 LSB at 0.5 and 1.0 GHz, ff_cold_low and ff_passive_wcs
-     - missed, as at the locked corners (signoff/pending)
-   * - range_edges, code_margin
-     - at least 15 dB, 2 LSB
-     - 13.33 dB at 0.9 GHz in the low band, ff_hot_low (13.3 to 14.5 dB
-       over the five), and 0 LSB at every crossing
+     - 1 LSB at 0.5 GHz, 3 LSB at 1.0 GHz (ss_passive_bcs) and 2 LSB at
+       1.6 GHz (ss_hot_low)
+     - missed at 1.0 GHz at a crossing that the locked corners cannot set,
+       which stands as an own item in signoff/pending; 1.6 GHz is missed
+       at fast_hot too
+   * - code_margin, source_headroom
+     - at least 2 LSB, 0.05 V
+     - 0 LSB at every crossing, and -0.138 V, ss_hot_low
      - missed, as at the locked corners (signoff/pending)
 
-No block stopped working at a crossing, and no binding row of the
-specification was missed.
+No block stopped working at a crossing. The binding supply_gain row is
+missed by 0.05 dB at one crossing, and every other binding row of the
+specification is met.
 
 5. Schematic and extracted core
 -------------------------------
@@ -373,6 +394,12 @@ four band states.
        run a state. The trim bench at fast_hot printed the same figures in
        3.0 min against 5.1 min. Without power-up the tones are two sine
        sources (0.02 dB from the PWL's figures, 2.1 min against 8.2 min).
+       The power-up's maximum step went from 1 to 2 ns, which left the
+       full bench's figures unchanged (20.871 and 20.716 dB). Sine tones
+       after power-up, with the step then set by the truncation error,
+       moved its rejection by 0.65 dB, so its PWL was kept. The sign-off
+       of goshrx took 1203 s in the CI run of commit e423338, bounded by
+       the full function bench.
    * - The fault run stopped with a rejected hunk of sub_header_digit.
      - The patch still held the release's 4400 um header.
      - It was made again against the 5500 um header.

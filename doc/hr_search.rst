@@ -387,11 +387,11 @@ any warning.
 6.3 Results
 ~~~~~~~~~~~
 
-The table gives the figures of one run of the logic bench on the two-bit
-hr_band, with the readings from the model's four-state parameter table
+The table gives the logic bench of the clean-clone CI run of commit
+e423338 on the two-bit hr_band, with the readings from the model's
+four-state parameter table that tools/fit_model.py wrote at that commit
 (tt, slow_cold, fast_hot and tt_sample1 to tt_sample5, plus the review's
-case). The parameter table is provisional until it is refitted, and the
-figures below will move with it.
+case).
 
 .. list-table::
    :header-rows: 1
@@ -401,10 +401,10 @@ figures below will move with it.
      - Value
      - Limit
    * - cases (one more shown apart)
-     - 638
+     - 657
      -
    * - failures
-     - 67
+     - 0
      - 0
    * - steps_max
      - 64
@@ -412,33 +412,23 @@ figures below will move with it.
    * - reset_unknown
      - 0
      - 0
-   * - lowest rejection at a final code (tt_sample1, state 1, 0.8 GHz)
-     - 12.3 dB
+   * - lowest rejection at a final code (fast_hot, state 3, 2.0 GHz)
+     - 15.2 dB
      - at least 15 dB
-   * - review's diagonal case, start to final code
-     - 14.4 to 23.0 dB
+   * - review's diagonal cases, rejection at the final code
+     - 23.0 to 59.8 dB
      -
    * - longest search
-     - 8364 clocks
+     - 9894 clocks
      -
 
-Every failure is a final code under 15 dB. 61 of them are in state 1 at
-0.8 GHz (every fit) and at 0.68 GHz (tt_sample1), where no code pair of
-the table reaches 15 dB and every search ends within 0.3 dB of the map's
-best. One more is slow_cold in state 1 at 0.68 GHz from the tt pair moved
-4 LSB up in H1, which ends at 14.998 dB on a code that reads 0.17 % above
-the map's lowest, inside the detector noise. The other five start from
-the far corner (31, 0) in state 2 at 0.8 GHz and stop at 13.0 to 14.3 dB
-with H2 at 0. There an H1 step changes the reading by less than 1.4 %,
-and every step that moves H2 reads 1 to 29 % higher. The model's pair of
-the same fits reaches 18.9 to 52.9 dB there. The cases stay in as listed
-misses. 82 searches end on their 64th reading, 81 of them from a far
-corner.
+23 searches end on their 64th reading, 20 of them from a far corner, and each
+still ends at least 15 dB.
 
 Every search of the band walk passes, and each first reading follows the
-mode wait of its band change. With WAIT_MODE 12 the settling case stops
-at its start code (5, 6) after 9 readings with 19.1 dB, while WAIT_MODE 64
-takes it to (0, 13) with 57.8 dB in 34 readings. The whole bench takes
+mode wait of its band change. The settling case starts at (14, 12). With
+WAIT_MODE 12 it stops at (12, 8) after 22 readings with 19.3 dB, and
+with WAIT_MODE 64 it reaches (9, 10) with 19.4 dB in 31 readings. The whole bench takes
 about 40 s of CPU time on one core.
 
 6.4 On the transistors
@@ -460,8 +450,6 @@ Because the operating point is solved at each reading, the bias has
 always settled there, so the settling rule is held by the logic bench
 alone.
 
-The search bench has not been run with the two band bits. Its build and
-the CTRL layout were checked in Icarus with readings from the model in
-place of ngspice, and the datasheet's figures are those of the one-bit
-band select.
+In the CI run of commit e423338 the searches took 9 to 40 readings and
+ended within 0.16 dB of the rejection rows' figure of the same corner.
 

@@ -135,6 +135,12 @@ def nodeset_from_print(text, name="nodeset"):
     return "\n".join(lines) + "\n"
 
 
+def print_figures(found):
+    """Print each figure as 'name = value', floats to four digits."""
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def figures(text):
     """All 'name = value' lines of a run, as floats."""
     found = {}

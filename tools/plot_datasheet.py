@@ -24,6 +24,7 @@ from goshrx.fixture import frequency_label  # noqa: E402
 
 CONFIG = "signoff/goshrx.toml"
 LIMITS = ROOT / "signoff/goshrx.limits.toml"
+OWN_ROWS = ROOT / CONFIG
 SIGNOFF_RUN = ROOT / "build/signoff/goshrx/spec"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 BENCHES = ["curves", "grid"]
@@ -64,8 +65,11 @@ def find(runs, bench, corner, name):
     raise PlotError(f"{bench}/{corner}/{name} is missing from {' and '.join(shown(run) for run in runs)}")
 
 
-def read_table(path, columns):
-    """Columns of a bench CSV by name, after its '#' title lines; a garbled file raises."""
+def read_table(path, columns, optional=()):
+    """Columns of a bench CSV by name, after its '#' title lines; a garbled file raises.
+
+    A column in optional may hold nan where the bench took no figure.
+    """
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as exc:
@@ -86,7 +90,9 @@ def read_table(path, columns):
             values = [float(fields[index]) for index in indices] if len(fields) == len(header) else []
         except ValueError:
             values = []
-        if not values or not all(map(math.isfinite, values)):
+        finite = [math.isfinite(value) or (name in optional and math.isnan(value))
+                  for name, value in zip(columns, values)]
+        if not values or not all(finite):
             raise PlotError(f"{shown(path)} is garbled at line {number}: {line[:60]}")
         rows.append(values)
     data = np.array(rows)
@@ -112,7 +118,8 @@ def read_codes(path):
 def read_range(runs, corner):
     """Trimmed rejection and noise figure over f1, from the grid bench."""
     path = find(runs, "grid", corner, "grid.csv")
-    return path, read_table(path, ["f1_hz", "band", "rej_db", "nf_db"])
+    # the state edges have no noise run
+    return path, read_table(path, ["f1_hz", "band", "rej_db", "nf_db"], optional=["nf_db"])
 
 
 def load(runs, corners):
@@ -153,8 +160,8 @@ def source_line(paths, label=None):
     return "From the " + "; ".join(parts)
 
 
-def limit(name, key):
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+def limit(name, key, path=LIMITS):
+    rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
     return rows[name][key]
 
 
@@ -262,7 +269,7 @@ def plot_range(data, out, label=None):
             noisy = rows[np.isfinite(table["nf_db"][rows])]
             nf_axis.plot(table["f1_hz"][noisy] / 1e9, table["nf_db"][noisy], **style)
     rej_axis.axhline(limit("rejection_0g5", "min"), color="red", ls=":", lw=1.5, label="limit")
-    nf_axis.axhline(5.0, color="red", ls=":", lw=1.5, label="own limit")
+    nf_axis.axhline(limit("noise_figure_grid", "max", OWN_ROWS), color="red", ls=":", lw=1.5, label="own limit")
     for axis in (rej_axis, nf_axis):
         for edge in model.BAND_EDGES_HZ:
             axis.axvline(edge / 1e9, color="gray", ls="--", lw=0.8)

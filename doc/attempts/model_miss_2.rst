@@ -117,3 +117,10 @@ other corners and samples have not been run on transistors with this
 change, so their figures remain offline estimates. The next step is
 attempt 3 for the 1.6 GHz row, and a full trim run at every corner and
 sample with this change.
+
+This change was taken. The clean-clone CI run of commit e423338 (trim
+bench at every corner and sample, goshrx_lna and goshrx_hpf1 extracted)
+then gave 0 LSB at 0.5 GHz at every corner and sample, 0 LSB at 1.0 GHz at
+the corners and at most 1 on the samples, and at 1.6 GHz 0, 3 and 0 LSB at
+tt, fast_hot and slow_cold and at most 1 on the samples. model_miss_1g6
+stays missed at fast_hot after the three attempts.
