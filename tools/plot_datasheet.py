@@ -275,8 +275,9 @@ def plot_range(data, out, label=None):
             axis.axvline(edge / 1e9, color="gray", ls="--", lw=0.8)
         for band in range(model.STATES):
             low, high = model.band_range(band)
-            axis.text((low + high) / 2e9, 0.03, f"state {band}", transform=axis.get_xaxis_transform(),
-                      fontsize=7, color="dimgray", ha="center")
+            # narrow states alternate in height so that their labels stay apart
+            axis.text((low + high) / 2e9, 0.03 + 0.06 * (band % 2), f"state {band}",
+                      transform=axis.get_xaxis_transform(), fontsize=7, color="dimgray", ha="center")
         axis.set_xlim(BAND_GHZ[0] - 0.05, BAND_GHZ[1] + 0.05)
         axis.set_xlabel("f1 (GHz)")
         axis.grid(True, alpha=0.3)

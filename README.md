@@ -40,17 +40,18 @@ only, parallel fingers merged), and goshrx_bias, goshrx_sub and goshrx_hpf2 on
 their schematics, which are not drawn. Each rejection row runs in the band
 state of its f1. The function rows run at the code that hr_search found with
 its readings taken on that circuit. Every binding row of the specification is
-met at every corner and on the mismatch samples, and the four planted faults
-of goshrx's configuration are caught. Five own rows are missed and stand in signoff/pending, which CI
+met at every corner and on the mismatch samples, and the five planted faults
+are caught. Five own rows are missed and stand in signoff/pending, which CI
 prints: code_margin, model_miss_1g6 and source_headroom (with its mismatch
 row) after three recorded attempts each (doc/attempts), and
 noise_figure_grid_slow_hot, kept from the crossed corners. Three misses at
 crossed corners that the locked corners cannot set stand there as the
 project's own items. The CI run of commit e423338
-took 23 min 43 s on 8 cores from a clean clone with an empty HOME, and
 stopped after goshrx's sign-off on one stale line of signoff/pending (a
-model_miss row that the run met), before the configurations of the drawn
-blocks.
+model_miss row that the run met). A second clean-clone run at commit
+b119bc0, with that line removed and these documents, gave the same figures
+for every row, SIGNOFF OPEN for goshrx and SIGNOFF PASS for goshrx_lna and
+goshrx_hpf1, in 24 min 35 s on 8 cores with an empty HOME.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
