@@ -58,20 +58,10 @@ def noise_figures(band, points, env):
             gains[int(words[1])] = complex(float(words[2]), float(words[3]))
     results = []
     for index in range(len(points)):
-        path = env["dir"] / f"grid_noise_{band}_{index}.txt"
-        if index not in gains or not path.exists():
-            raise spice.SpiceError(f"{name}: gain or noise of point {index} missing")
-        total, h_cells = None, 0.0
-        for line in path.read_text().splitlines():
-            match = re.match(r"onoise_(\S+) = (\S+)$", line.strip())
-            if not match:
-                continue
-            if match.group(1) == "spectrum":
-                total = float(match.group(2)) ** 2
-            elif H_CELLS.search(match.group(1)) and re.search(r"\.n(sg13_lv_[np]mos|r1)$", match.group(1)):
-                h_cells += float(match.group(2)) ** 2
-        if total is None:
-            raise spice.SpiceError(f"{name}: no output noise at point {index}")
+        if index not in gains:
+            raise spice.SpiceError(f"{name}: gain of point {index} missing")
+        total, devices = spice.read_noise(env["dir"] / f"grid_noise_{band}_{index}.txt")
+        h_cells = sum(power for device, power in devices.items() if H_CELLS.search(device))
         results.append((measure.noise_figure_db(total, abs(gains[index])), h_cells / total))
     return results
 

@@ -86,23 +86,11 @@ def noise_figure(h1, h2, env):
         words = line.split()
         if words and words[0] == "GAIN":
             gain = complex(float(words[1]), float(words[2]))
-    path = env["dir"] / NOISE_FILE
-    if gain is None or not path.exists():
-        raise spice.SpiceError("trim_noise: gain or noise output missing")
-
-    # per-device densities are V/sqrt(Hz) and add in power
-    total, devices = None, {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"onoise_(\S+) = (\S+)$", line.strip())
-        if not match:
-            continue
-        name, value = match.group(1), float(match.group(2))
-        if name == "spectrum":
-            total = value ** 2
-        elif re.search(r"\.n(sg13_lv_[np]mos|r1)$", name):
-            devices[name] = value ** 2
-    if total is None or not devices:
-        raise spice.SpiceError("trim_noise: no output noise in the noise plot")
+    if gain is None:
+        raise spice.SpiceError("trim_noise: gain output missing")
+    total, devices = spice.read_noise(env["dir"] / NOISE_FILE)
+    if not devices:
+        raise spice.SpiceError("trim_noise: no device noise in the noise plot")
 
     _, hpf1 = modelfit.read_cell(env["netlist"], "goshrx_hpf1")
     shares = {label: 0.0 for label in LABELS}

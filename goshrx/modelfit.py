@@ -199,8 +199,7 @@ def agreement_freqs(band):
 
 def row_freqs(band):
     """f1 and 3f1 of the agreement rows of a state."""
-    wanted = [f1 for f1 in AGREEMENT_F1_HZ if model.band_for(f1) == band]
-    return wanted + [3 * f1 for f1 in wanted]
+    return [f1 for f1 in AGREEMENT_F1_HZ if model.band_for(f1) == band] + agreement_freqs(band)
 
 
 def points(pairs):

@@ -135,6 +135,32 @@ def nodeset_from_print(text, name="nodeset"):
     return "\n".join(lines) + "\n"
 
 
+def read_noise(path):
+    """Output noise power and each device's share from the 'print all' of a
+    one-point .noise run, both in V^2/Hz.
+
+    ngspice prints densities in V/sqrt(Hz), which add in power.  Devices are
+    the transistors and the r3_cmc resistors (onoise_...n<model>).  A file
+    without its total raises.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path.name}: no noise output")
+    total, devices = None, {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"onoise_(\S+) = (\S+)$", line.strip())
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name == "spectrum":
+            total = value ** 2
+        elif re.search(r"\.n(sg13_lv_[np]mos|r1)$", name):
+            devices[name] = value ** 2
+    if total is None:
+        raise SpiceError(f"{path.name}: no output noise in the noise plot")
+    return total, devices
+
+
 def print_figures(found):
     """Print each figure as 'name = value', floats to four digits."""
     for name, value in found.items():

@@ -36,3 +36,28 @@ def test_nodeset_without_nodes_fails(text):
 def test_nodeset_garbled_value_fails():
     with pytest.raises(spice.SpiceError):
         spice.nodeset_from_print("xdut.x = 0.5.1\n")
+
+
+NOISE = """onoise_spectrum = 2.0000000000e-09
+onoise_n.xdut.xcore.xhpf1.x12.nsg13_lv_nmos = 1.0000000000e-09
+onoise_n.xdut.xcore.xsub.xrng.nr1 = 1.0000000000e-09
+onoise_total = 3.0e-05
+"""
+
+
+def test_noise_adds_in_power(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(NOISE)
+    total, devices = spice.read_noise(path)
+    assert total == pytest.approx(4e-18)
+    assert sorted(devices) == ["n.xdut.xcore.xhpf1.x12.nsg13_lv_nmos", "n.xdut.xcore.xsub.xrng.nr1"]
+    assert sum(devices.values()) == pytest.approx(2e-18)
+
+
+@pytest.mark.parametrize("text", [None, "onoise_n.x.nr1 = 1e-9\n"])
+def test_noise_without_total_fails(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SpiceError):
+        spice.read_noise(path)
