@@ -411,3 +411,17 @@ four band states.
        but raised the noise figure at 1.9 GHz over 5 dB at slow_cold.
      - The row stays in signoff/pending. It needs the SUB's rail biased
        from a PMOS replica, so that OUT follows the corner.
+   * - The CI run of commit e423338 failed on signoff/pending.
+     - Its model_miss_0g5_mismatch line had been written from the offline
+       estimate of the new fit (2 LSB on tt sample 2), and the run met the
+       row on every sample.
+     - The line was removed, and the next clean-clone run (b119bc0) passed
+       with the same figures.
+   * - make plots stopped with grid.csv "garbled" at its first state edge.
+     - The grid bench takes no noise figure at a state's edges and writes
+       nan there, which the plot tool's reader refused.
+     - The reader lets the noise column alone hold nan.
+   * - doc/layout_hpf1.png differed from the present script's drawing in
+       129 pixels.
+     - It was drawn before the script's last change to goshrx_hpf1.
+     - It was drawn again with ``make layout-plot``.
