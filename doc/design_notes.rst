@@ -21,6 +21,9 @@ lists them.
      - reference, start-up, output filters and mode switching
    * - notes/lna.rst
      - LNA and SUB, the ac, psrr and stab benches
+   * - notes/output.rst
+     - the output stack's budget, the attempts on it, the plan of OUT's
+       set point and the headroom bench
    * - notes/hpf.rst
      - H1, N1 and H2, the arrays and the trim bench
    * - notes/reach.rst

@@ -491,3 +491,147 @@ WAIT_MODE), the decode in the RTL, power in state 3 (11.0 to 11.2 mW at
 tt), supply gain in state 3 (-13.9 dB at slow_cold), the bias-line
 switches (at most 0.07 V) and cascode margins, and the CI time (14 to 18
 minutes on 8 cores, func_full at tt on the critical path).
+
+7. Review of the output stage's bias
+------------------------------------
+
+The output stage's step was reviewed in two parts. Cases 41 to 43 are the
+plan's own review of the step, recomputed against the band-state
+release's netlists. Cases 44 to 52 come from a reviewer who had no part
+in the change, who got the specification, the plan, the stack budget and
+the change (doc/notes/output.rst and a first transistor step that widened
+H2 to 208 um and cut its current by 0.69 through the sink mirror), and
+who ran each case in a clone of the project. The first step was not kept
+(notes/output.rst, section 2), so the fixes below that name it are the
+reasons it was dropped, and the OUT loop is still a plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - With a replica in place of the SUB NMOS diode, OUT is set by the
+       difference of two nearly equal currents. 1 % mismatch of header
+       and SUB moves OUT by about 0.1 V, supply gain below 60 MHz gets
+       18 to 21 dB worse, and a fixed level shift gives 0.92 V at
+       slow_cold.
+     - high
+     - OUT keeps a DC loop sensed at its low-frequency node, with the
+       diode through XRNG kept below 60 MHz (notes/output.rst,
+       section 3). Not built.
+     - output_headroom with OUT printed at every corner and sample, psrr
+   * - 42
+     - H2's gate replica pins S2 near 0.28 to 0.30 V whatever OUT is,
+       while the H2 sink needs S2 of at least 0.46 V at fast_hot, so
+       raising OUT alone does not free it.
+     - high
+     - S2 becomes a set point from a copy of the sink's diode voltage
+       less a weak-inversion NMOS (plan). Not built.
+     - output_headroom prints S2 and H2's gate in every state
+   * - 43
+     - Header, SUB PMOS, H2, its sink and XRO1 need 1.43 V at fast_hot
+       and 1.37 V at ss, 1.08 V, 85 C with 50 mV margins (stack budget,
+       notes/output.rst, section 1).
+     - high
+     - XRO1 cannot go (noise figure 6.30 dB at slow_cold without it).
+       Widening H2 at a lower current was tried twice and not kept
+       (cases 44 and 45). Open.
+     - output_headroom, signoff/pending
+   * - 44
+     - The first step moves the null off the arrays. Grid bench at
+       slow_cold: range_grid 16.5 to 10.69 dB (0.5 GHz, state 0, pair
+       2/6), 1.0 GHz in state 2 19.57 to 15.03 dB, 2.0 GHz in state 3 at
+       the stops 0/0. At ff_passive_wcs range_grid 15.83 to 10.73 dB and
+       code_margin 1 LSB. The lower noise figure comes with codes at both
+       stops.
+     - high
+     - The step was not kept. A wider H2 must be taken with the arrays'
+       new ranges, through the reach study and the coarse trim.
+     - grid bench at every corner, trim rejection rows
+   * - 45
+     - The first step cut the SUB header's H2 share by 0.948 while H2 fell
+       by 0.69, so band_lines reads 19.4 % in state 3 at tt against 5 %,
+       and the SUB NMOS runs at 1.507 mA in state 0 against 1.310 mA
+       (g_sub +0.85 dB).
+     - high
+     - The step was not kept. A header share must be derived from H2's
+       measured steps and the states bench's table changed with it.
+     - band_lines (states bench)
+   * - 46
+     - The stack window is empty at ss, 1.08 V, 85 C with bcs passives
+       even after the first step: 1.224 V needed against 1.08 V in state 3,
+       -62 mV in state 2. As built the header is -59 mV and the H2 sink
+       -23 mV short there.
+     - high
+     - A second element must give up at least 0.15 V at that crossing
+       (a header with lower saturation voltage or a further H2 cut in
+       state 3). Open.
+     - headroom bench at ss_passive_bcs moved to 85 C (make crossed)
+   * - 47
+     - XMGD cannot be saturated at slow_cold. S2 needs at least 0.268 V
+       and H2's Vgs is 0.626 V at 1.37 mA, so its gate needs 0.894 V,
+       while XMGD (vdss 0.280 V) keeps 50 mV only up to 0.750 V. As built
+       XMGD has 0.122 V and gives 28 of the 50 uA that the replica needs.
+     - high
+     - XMGD and XMGC as a weak-inversion pair (about ten times wider,
+       vdss near 0.1 V), and H2's Vgs lowered as well, because bcs still
+       needs 0.969 V. Open.
+     - output_headroom (margin_h2_feed_v)
+   * - 48
+     - The planned set point is H2's gate less an NMOS, but the gate
+       replica is off with hr_en low (gate 0.12 to 0.16 V at every
+       corner), so the loop would drive OUT toward 0 V where the binding
+       gain row is measured.
+     - high
+     - The set-point replica is fed by a line that runs in both modes
+       (notes/output.rst, section 3).
+     - ac gain row, start bench from hr_en low
+   * - 49
+     - An error amplifier on XRNG's end cannot hold OUT at 1/gm from 1 to
+       60 MHz and stay stable. At tt in state 3 the diode gives 56, 64
+       and 79 ohm at 1, 30 and 60 MHz (1/gm is 61 ohm), and with the gate
+       held 661, 263 and 174 ohm. A single-pole amplifier with 60 MHz of
+       bandwidth leaves about 3 degrees of phase margin near 80 MHz.
+     - high
+     - XRNG stays on OUT so that the diode stays, and the DC is shifted
+       by a current drawn from the gate node through XRNG from a
+       high-impedance source set by a slow amplifier (pole below
+       100 kHz). The impedance target is the diode's measured impedance.
+     - an OUT impedance bench from 1 to 60 MHz, stab breaking the new loop
+   * - 50
+     - Supply gain at ss, 1.08 V, 85 C with bcs passives misses by 0.05 dB
+       as built (-2.95 dB, rejection off, state 3, 1 MHz), and scaling by
+       the gate-held impedance gives +6.9 dB at 60 MHz with the loop as
+       first drawn.
+     - medium
+     - As case 49. Open, and listed in signoff/pending.
+     - psrr at ss_passive_bcs moved to 85 C (make crossed)
+   * - 51
+     - The swap sink sits near 0.5 V while H2's sink sits near its
+       saturation voltage, so the SUB NMOS current moves with hr_en:
+       0.947 against 0.824 mA at slow_cold in state 3 (g_sub -0.83 dB),
+       1.579 against 1.357 mA at the bcs crossing.
+     - medium
+     - Cascode the swap sink with a dummy of H2 fed from H2's gate line,
+       so that its drain sits at S2. Open.
+     - ac bench's SUB current with hr_en on and off, model agreement
+   * - 52
+     - Labels of the first step were stale (replica 1/40 for 1/27.6, XRD1
+       2 kohm for 1.385 kohm, header units), and the budget claimed
+       0.17 V freed under OUT where 0.121 V was measured.
+     - low
+     - The step was not kept, and the budget now gives the measured
+       figures.
+     - notes/output.rst
+
+The reviewer found these sound: the replica ratio of the first step (81
+against 84.8 uA at fast_hot in state 3), the OUT window at the three
+locked corners after it (+115, +153 and +61 mV in state 3), the power in
+every state (8.60 to 11.65 mW with the first step, 8.79 to 12.47 mW as
+built, at tt), and the CPU time that the loop's stab and start runs and
+the bcs crossing would add (about 14 CPU-minutes, 2 minutes on 8 cores).
