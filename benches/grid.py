@@ -13,6 +13,7 @@ from goshrx.fixture import alter_lines, fixture, frequency_label, reference_chec
 GRID_HZ = [round(0.4e9 + 0.1e9 * step) for step in range(17)]
 OUTPUT = "grid.csv"
 H_CELLS = re.compile(r"\.xcore\.xhpf[12]\.")
+SUB_CELL = re.compile(r"\.xcore\.xsub\.")
 
 
 def label(f1, band):
@@ -48,7 +49,7 @@ def noise_deck(band, points, vdd):
 
 
 def noise_figures(band, points, env):
-    """Noise figure and the H cells' share of the output noise at each point."""
+    """Noise figure and the shares of the H cells and the SUB in the output noise at each point."""
     name = f"grid_noise_{band}"
     text = spice.run(name, noise_deck(band, points, env["vdd"]), env=env, nodeset=True)
     gains = {}
@@ -62,18 +63,19 @@ def noise_figures(band, points, env):
             raise spice.SpiceError(f"{name}: gain of point {index} missing")
         total, devices = spice.read_noise(env["dir"] / f"grid_noise_{band}_{index}.txt")
         h_cells = sum(power for device, power in devices.items() if H_CELLS.search(device))
-        results.append((measure.noise_figure_db(total, abs(gains[index])), h_cells / total))
+        sub = sum(power for device, power in devices.items() if SUB_CELL.search(device))
+        results.append((measure.noise_figure_db(total, abs(gains[index])), h_cells / total, sub / total))
     return results
 
 
 def write_table(path, rings, noise, corner_name):
     lines = [f"# trimmed rejection (best of the model's pair and its one-LSB neighbours), wanted loss, "
              f"and noise figure from .noise at that pair, goshrx at {corner_name}",
-             "f1_hz,band,h1,h2,rej_db,loss_db,nf_db,h_share"]
+             "f1_hz,band,h1,h2,rej_db,loss_db,nf_db,h_share,sub_share"]
     for key, ring in sorted(rings.items()):
-        nf, share = noise.get(key, (float("nan"), float("nan")))
+        nf, share, sub = noise.get(key, (float("nan"),) * 3)
         lines.append(f"{key[0]:g},{key[1]},{ring['h1']},{ring['h2']},{ring['rej_db']:.6g},{ring['loss_db']:.6g},"
-                     f"{nf:.6g},{share:.4g}")
+                     f"{nf:.6g},{share:.4g},{sub:.4g}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -113,6 +115,7 @@ def main():
     figures["nf_max_db"] = noise[worst_noise][0]
     figures["nf_worst_f1_ghz"] = worst_noise[0] / 1e9
     figures["nf_worst_h_share_pct"] = 100 * noise[worst_noise][1]
+    figures["nf_worst_sub_share_pct"] = 100 * noise[worst_noise][2]
     figures["h1_headroom_v"] = min(ring["headroom_v"] for ring in rings.values())
 
     spice.print_figures(figures)

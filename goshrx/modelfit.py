@@ -19,7 +19,7 @@ TOP_FILE = ROOT / "cells" / "goshrx_top.spice"
 BLOCK_SUFFIX = "_block"
 
 BITS = model.BITS
-MIDDLE = 16
+MIDDLE = model.MIDDLE
 SWAP_OFF_AMPS = 1e-9
 NOISE_HZ = 0.8e9
 PROBE_HZ = 1e8
@@ -35,9 +35,13 @@ AGREEMENT_F1_HZ = [0.5e9, 0.6e9, 1.0e9, 1.6e9]
 # which add only their transconductances and switched parts
 FIT_CODES = {0: [0, 1, 2, 4, 8, 12, 16, 31], 1: [0, 4, 16, 31], 2: [0, 4, 16, 31], 3: [0, 1, 4, 16, 31]}
 NULL_PAIRS = {0: [(24, 24), (8, 8)], 1: [(24, 24), (10, 8)], 2: [(20, 20), (8, 8)], 3: [(12, 12), (4, 4)]}
+# pair of each state's loaded sweep with rejection on, near its null
+LOADED_PAIRS = {band: pairs[0] for band, pairs in NULL_PAIRS.items()}
 MAX_EVALUATIONS = 80
 # weight of the in-place points nearest f1 and 3f1 of the agreement rows
 ROW_WEIGHT = 6.0
+# weight of the loaded gain at f1 and 3f1 of the agreement rows
+LOADED_WEIGHT = 6.0
 
 # bias lines of the H path, in the order of the cell ports
 LINES = ["ibp_h1", "ibn_h1g", "ibn_n1", "ibn_h2", "ibn_h2g"]
@@ -239,7 +243,10 @@ def inplace_deck(vdd, pairs, band, noise=False):
     g_sub is the current into the short with H2's gate at AC ground, and the
     H path is g_sub less that current with H2 running.  Both are taken with
     rejection on, because the SUB's operating point moves with hr_en (the
-    swap sink and H2's sink sit at different drain voltages).
+    swap sink and H2's sink sit at different drain voltages).  With the
+    short opened, OUT and the gain into mix are then read with H2's gate
+    still grounded (for OUT's admittance) and with H2 running at the state's
+    loaded pair.
     """
     levels = {line: f"xdut.xcore.{line}" for line in LINES + ["n1"]}
     levels.update(out="out", x="xdut.x", s1="xdut.xcore.xhpf1.s1")
@@ -251,8 +258,15 @@ def inplace_deck(vdd, pairs, band, noise=False):
     for name, node in levels.items():
         control += [f"let level = v({node})", f'echo "LEVEL {band} {name} $&level"']
     control += ["alter cgate2 = 1", sweep_line(MAIN_SWEEP),
-                "let gsub = -i(vshort) / v(xdut.x)", f"wrdata gsub_{band}.txt gsub",
-                "alter cgate2 = 1e-18"]
+                "let gsub = -i(vshort) / v(xdut.x)", f"wrdata gsub_{band}.txt gsub"]
+
+    # OUT loaded: H2's gate grounded, then H2 running at the loaded pair
+    loaded = ["let mixv = v(mix)", "let xv = v(xdut.x)", "let outv = v(out)"]
+    control += ["alter cshort = 1e-18", sweep_line(MAIN_SWEEP), *loaded,
+                f"wrdata idle_{band}.txt mixv xv outv",
+                "alter cgate2 = 1e-18", code_lines(vdd, *LOADED_PAIRS[band]), sweep_line(MAIN_SWEEP), *loaded,
+                f"wrdata loaded_{band}.txt mixv xv outv",
+                "alter cshort = 1"]
     for index, (h1, h2) in enumerate(pairs[band]):
         control.append(code_lines(vdd, h1, h2))
         control += [sweep_line(H_SWEEP), "let short = -i(vshort) / v(xdut.x)",
@@ -283,13 +297,14 @@ def code_lines(vdd, h1, h2):
 
 
 def parse_inplace(text, folder, pairs, noise_run=False):
+    """Levels, noise, main path, g_sub, the H path in place and the loaded sweeps of every state."""
     levels, noise = {band: {} for band in STATES}, {}
     for line in text.splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == "LEVEL":
             levels[int(words[1])][words[2]] = float(words[3])
     wanted = set(LINES + ["out", "x", "n1", "s1"])
-    main, short, h_path = {}, {}, {}
+    main, short, h_path, loaded = {}, {}, {}, {}
     for band in STATES:
         if set(levels[band]) != wanted:
             raise spice.SpiceError(f"in-place run: levels missing in band state {band}")
@@ -299,6 +314,11 @@ def parse_inplace(text, folder, pairs, noise_run=False):
         main[band] = (freqs, values[:, 0], values[:, 1])
         freqs, values = spice.read_wrdata(folder / f"gsub_{band}.txt", 1)
         short[band] = values[:, 0]
+        for name in ("idle", "loaded"):
+            load_freqs, values = spice.read_wrdata(folder / f"{name}_{band}.txt", 3)
+            if not np.allclose(load_freqs, freqs, rtol=1e-6):
+                raise spice.SpiceError(f"in-place run: {name} sweep of band state {band} is not on the main grid")
+            loaded[(band, name)] = dict(mix=values[:, 0], x=values[:, 1], out=values[:, 2])
         for index, pair in enumerate(pairs[band]):
             hfreqs, values = spice.read_wrdata(folder / f"pair_{band}_{index}.txt", 1)
             # total short current per v_x is -(g_sub - H)
@@ -306,7 +326,7 @@ def parse_inplace(text, folder, pairs, noise_run=False):
                 + 1j * np.interp(hfreqs, freqs, short[band].imag) - values[:, 0]
     if not np.allclose(hfreqs, sweep_freqs(H_SWEEP), rtol=1e-6):
         raise spice.SpiceError("in-place run: H-path sweep is not on its grid")
-    return levels, noise, main, short, (hfreqs, h_path)
+    return levels, noise, main, short, (hfreqs, h_path), loaded
 
 
 def main_parameters(main, short, noise, band):
@@ -630,11 +650,11 @@ def band_parameters(devices_, probes, wire, temp, extra):
                   c_drain_source=h1["cjd"] + h1["cdb"], c_coupling=probes["cc1"],
                   c_gate=GATE_WIRE, r_bias=probes["rbias1"],
                   g_source=g_source1, c_source=c_source1 + extra["s1"], noise_source=noise_source1)
-    # H2's drain is at AC ground, so its body effect acts exactly as more gds
-    stage2 = dict(gm=h2["gm"], gds=h2["gds"] + h2["gmb"], cgs=h2["cgs"] + h2["cgsol"], cgd=h2["cgd"] + h2["cgdol"],
+    stage2 = dict(gm=h2["gm"], gds=h2["gds"], cgs=h2["cgs"] + h2["cgsol"], cgd=h2["cgd"] + h2["cgdol"],
                   c_drain_source=0.0, c_coupling=probes["cc2"],
                   c_gate=GATE_WIRE, r_bias=probes["rbias2"],
-                  g_source=g_sink2, c_source=c_sink2 + h2["cjs"] + h2["csb"] + extra["s2"], noise_source=noise_sink2)
+                  g_source=g_sink2, c_source=c_sink2 + h2["cjs"] + h2["csb"] + extra["s2"], noise_source=noise_sink2,
+                  gmb=h2["gmb"])
     network = dict(r1=extra["r1"], rz=probes["rz"], cz=probes["cz"],
                    c_node=c_sink1 + wire + extra["n1"], g_sink=g_sink1, noise_sink=noise_sink1)
     return dict(h1=stage1, h2=stage2, n1=network)
@@ -733,7 +753,7 @@ def fit_points(freqs, band):
     return [index for index, freq in enumerate(freqs) if low - 1 <= freq <= high + 1]
 
 
-def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
+def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS, loads=None, start=None):
     """Least squares on the complex log of the H path at the fit pairs, every band state.
 
     Each point is weighted by the H path over g_sub there, capped at 1, so
@@ -741,7 +761,9 @@ def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
     the H path hardly moves the gain, count little.  The points nearest f1
     and 3f1 of the agreement rows count ROW_WEIGHT times more, because the
     trimmed rejection is a ridge whose top a small error there moves by
-    several LSB.
+    several LSB.  loads (see loaded_targets) adds the loaded gain of each
+    state at the rows' f1 and 3f1, weighted by LOADED_WEIGHT, and start is
+    a start in place of the table itself.
     """
     freqs, measured = h_data
     codes = {band: np.array(pairs[band]) for band in STATES}
@@ -765,16 +787,79 @@ def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS):
                 modelled = model.h_path(freqs[index], codes[band][:, 0], codes[band][:, 1], corner, band)
                 logs = np.log(modelled / targets[band][row]) * weights[band][row]
                 parts += [logs.real, logs.imag]
+        for band, load in (loads or {}).items():
+            logs = np.log(loaded_ratio(corner, band, load) / load["target"]) * LOADED_WEIGHT
+            parts += [logs.real, logs.imag]
         parts.append(REGULARISE * np.asarray(free))
         return np.concatenate(parts)
 
     lower, upper = bounds(table)
     # trf needs a start strictly inside its bounds
-    start = np.clip(np.zeros(len(FREE)), np.array(lower) + 0.01, np.array(upper) - 0.01)
+    start = np.zeros(len(FREE)) if start is None else np.array([start[name] for name in FREE])
+    start = np.clip(start, np.array(lower) + 0.01, np.array(upper) - 0.01)
     result = least_squares(residual, start, bounds=(lower, upper), max_nfev=max_evaluations, x_scale="jac")
     if not np.all(np.isfinite(result.x)):
         raise spice.SpiceError(f"in-place fit failed: {result.message}")
     return apply(table, result.x), dict(zip(FREE, result.x))
+
+
+# ---------------------------------------------------------------------------
+# OUT's admittance and the loaded gain
+# ---------------------------------------------------------------------------
+# The in-place run reads OUT with H2's gate grounded, where the SUB's
+# current -g_sub v_x meets OUT's whole admittance: the load y_out and H2's
+# drain.  The model's own drain admittance is taken out of it, so that the
+# model's OUT voltage there is the measured one for any H2 parameters.
+
+def total_admittance(short, loaded, band):
+    """OUT's admittance with rejection on and H2's gate grounded, on the main grid (S)."""
+    idle = loaded[(band, "idle")]
+    return -short[band] * idle["x"] / idle["out"]
+
+
+def out_load(freqs, total, corner, band):
+    """y_out on a grid: the whole admittance less H2's drain at the middle codes."""
+    return [total[index] - complex(model.drain_admittance(freq, MIDDLE, MIDDLE, corner, band))
+            for index, freq in enumerate(freqs)]
+
+
+def loaded_targets(main_freqs, short, loaded):
+    """Each state's loaded gain at the rows' f1 and 3f1 over its gain with H2's gate grounded.
+
+    Both gains are taken into mix with rejection on, so that the change of
+    operating point with hr_en does not enter.
+    """
+    found = {}
+    for band in STATES:
+        total = total_admittance(short, loaded, band)
+        freqs = row_freqs(band)
+        at = [int(np.argmin(abs(main_freqs - freq))) for freq in freqs]
+        if any(abs(main_freqs[index] - freq) > 1e6 for index, freq in zip(at, freqs)):
+            raise spice.SpiceError(f"in-place run: no main-path point at the rows of band state {band}")
+        pair, idle = loaded[(band, "loaded")], loaded[(band, "idle")]
+        found[band] = dict(freqs=freqs, pair=LOADED_PAIRS[band], total=total[at],
+                           target=pair["mix"][at] / idle["mix"][at])
+    return found
+
+
+def loaded_ratio(corner, band, load):
+    """Model's loaded gain at the loaded pair over its gain with H2's gate grounded."""
+    values = []
+    for freq, total in zip(load["freqs"], load["total"]):
+        y = total - complex(model.drain_admittance(freq, MIDDLE, MIDDLE, corner, band))
+        voltage = complex(model.out_voltage(freq, *load["pair"], corner, band, load=y))
+        values.append(-voltage * total / complex(model.g_sub(freq, corner, band)))
+    return np.array(values)
+
+
+def loaded_errors(corner, loads):
+    """dB and degree error of the model's loaded gain at each state's rows."""
+    rows = []
+    for band, load in loads.items():
+        for freq, ratio in zip(load["freqs"], loaded_ratio(corner, band, load) / load["target"]):
+            rows.append(dict(band=band, h1=load["pair"][0], h2=load["pair"][1], freq=freq,
+                             err_db=20 * math.log10(abs(ratio)), err_deg=math.degrees(np.angle(ratio))))
+    return rows
 
 
 def errors(corner, h_data, where):
@@ -813,7 +898,7 @@ def fit_corner(env, extra_pairs=(), noise=False):
     # one run a band state, each started from its own operating point
     text = "".join(run(f"model_inplace_b{band}", inplace_deck(vdd, pairs, band, noise), env, nodeset=True)
                    for band in STATES)
-    levels, noise_power, main, short, h_data = parse_inplace(text, env["dir"], pairs, noise)
+    levels, noise_power, main, short, h_data, loaded = parse_inplace(text, env["dir"], pairs, noise)
     main_path = {band: main_parameters(main, short, noise_power, band) for band in STATES}
 
     deck, paths, layout = block_deck(vdd, levels, read)
@@ -823,6 +908,17 @@ def fit_corner(env, extra_pairs=(), noise=False):
     table["levels"] = levels
     table["margins"] = saturation_margins(values)
 
-    fitted, free = fit_inplace(table, h_data, fitting)
+    loads = loaded_targets(sweep_freqs(MAIN_SWEEP), short, loaded)
+    fitted, free = fit_inplace(table, h_data, fitting, loads=loads)
+
+    # OUT's load and the idle gain, on the main grid
+    corner = corner_model(fitted)
+    for band in STATES:
+        entry = fitted["bands"][band]["main"]
+        load = out_load(entry["freqs"], total_admittance(short, loaded, band), corner, band)
+        entry["y_out"] = [[value.real, value.imag] for value in load]
+        idle = loaded[(band, "idle")]["mix"] / main[band][1]
+        entry["idle_gain"] = [[value.real, value.imag] for value in idle]
     fitted["free"] = free
+    fitted["loaded"] = loaded_errors(corner_model(fitted), loads)
     return fitted, h_data

@@ -3,12 +3,18 @@
 # ==========================================================================
 import copy
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from goshrx import model, modelfit
+from goshrx import model, model_table, modelfit
 from goshrx.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import fit_model  # noqa: E402
 
 CELL = """* test cell
 .subckt tiny a s vss b0 b1 b2 b3 b4
@@ -38,6 +44,25 @@ def units(skip=None):
 
 def table():
     return copy.deepcopy(model.PARAMETERS["tt"])
+
+
+def grounded_table():
+    """The typical table with OUT held at AC ground."""
+    base = table()
+    for entry in base["bands"].values():
+        entry["main"].pop("y_out", None)
+        entry["main"].pop("idle_gain", None)
+    return base
+
+
+def loaded_table(y_out=(0.010, 0.002)):
+    """The typical table with a flat OUT load and an idle gain of one in every state."""
+    base = grounded_table()
+    for entry in base["bands"].values():
+        main = entry["main"]
+        main["y_out"] = [list(y_out)] * len(main["freqs"])
+        main["idle_gain"] = [[1.0, 0.0]] * len(main["freqs"])
+    return base
 
 
 def synthetic(truth, pairs):
@@ -155,6 +180,65 @@ def test_agreement_off_grid_fails():
     data = synthetic(base, {0: [(0, 16)]})
     with pytest.raises(SpiceError, match="no in-place point"):
         modelfit.errors(modelfit.corner_model(base), data, [(0, 0, 16, 1.55e9)])
+
+
+# OUT's load
+
+def test_stiff_out_load_gives_the_short_circuit_model():
+    corner = modelfit.corner_model(loaded_table(y_out=(1e4, 0.0)))
+    short = modelfit.corner_model(grounded_table())
+    codes = np.arange(0, 32, 5)
+    for freq, band in ((0.5e9, 0), (4.8e9, 3)):
+        loaded = model.ratio(freq, codes, codes[::-1], corner, band)
+        grounded = model.ratio(freq, codes, codes[::-1], short, band)
+        assert np.allclose(loaded, grounded, rtol=1e-4)
+
+
+def test_idle_voltage_sees_the_drain_admittance():
+    corner = modelfit.corner_model(loaded_table())
+    freq, band = 1.6e9, 3
+    load = complex(model.y_out(freq, corner, band))
+    idle = complex(model.out_voltage(freq, 16, 16, corner, band, gate_grounded=True))
+    drain = complex(model.drain_admittance(freq, 16, 16, corner, band))
+    assert idle == pytest.approx(-complex(model.g_sub(freq, corner, band)) / (load + drain), rel=1e-9)
+
+
+def test_out_load_moves_the_gain_with_c2():
+    # H2's drain admittance moves with C2, so the loaded gain does too
+    loaded = modelfit.corner_model(loaded_table())
+    short = modelfit.corner_model(grounded_table())
+    codes = np.arange(32)
+    shift = (np.abs(model.ratio(1.6e9, 16, codes, loaded, 3))
+             / np.abs(model.ratio(1.6e9, 16, codes, short, 3)))
+    assert np.ptp(20 * np.log10(shift)) > 0.05
+
+
+def test_fit_matches_the_loaded_gain():
+    base = loaded_table()
+    free = np.zeros(len(modelfit.FREE))
+    free[modelfit.FREE.index("gm2_3")] = 0.1
+    truth = modelfit.apply(base, free)
+    truth_corner = modelfit.corner_model(truth)
+    pairs = {band: modelfit.fit_pairs(band) for band in modelfit.STATES}
+    loads = {}
+    for band in modelfit.STATES:
+        freqs = modelfit.row_freqs(band)
+        total = np.array([complex(model.y_out(freq, truth_corner, band)
+                                  + model.drain_admittance(freq, 16, 16, truth_corner, band)) for freq in freqs])
+        load = dict(freqs=freqs, pair=modelfit.LOADED_PAIRS[band], total=total)
+        load["target"] = modelfit.loaded_ratio(truth_corner, band, load)
+        loads[band] = load
+    assert max(abs(row["err_db"]) for row in modelfit.loaded_errors(truth_corner, loads)) < 1e-9
+    fitted, found = modelfit.fit_inplace(base, synthetic(truth, pairs), pairs, loads=loads)
+    assert found["gm2_3"] == pytest.approx(0.1, abs=0.01)
+    assert max(abs(row["err_db"]) for row in modelfit.loaded_errors(modelfit.corner_model(fitted), loads)) < 0.02
+
+
+# generated table
+
+def test_table_is_as_the_generator_writes_it():
+    path = ROOT / "goshrx" / "model_table.py"
+    assert fit_model.render(model_table.PARAMETERS) == path.read_text()
 
 
 # ngspice output
