@@ -75,7 +75,7 @@ sim: deps extract
 # design notes record the results
 CROSSED := ss_hot_low,ff_cold_low,ff_hot_low,ss_passive_bcs,ff_passive_wcs
 crossed: deps extract
-	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass states model trim grid \
+	$(SIGNOFF) sim signoff/extra/crossed.toml ref start ac psrr stab hpass states headroom power model trim grid \
 	  --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 clean:

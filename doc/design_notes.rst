@@ -154,8 +154,8 @@ Each block's shortest bench ran once, outside CI, at the crossings that
 the specification's ranges allow (``make crossed``, which runs ref, start,
 ac, psrr, stab, hpass, states, model, trim and grid from
 signoff/extra/crossed.toml without mismatch, goshrx_lna and goshrx_hpf1
-extracted, at commit e423338's design; trim ran again in a second call
-after the model fit took its fixed capacitance per band state). The
+extracted, at commit f57a99f's design, whose model carries OUT's
+admittance; the headroom bench ran beside it in its own call). The
 corners are ss_hot_low (ss, 85 C, 1.08 V, passives wcs), ff_cold_low (ff,
 -20 C, 1.08 V, passives bcs), ff_hot_low (ff, 85 C, 1.08 V, passives bcs),
 ss_passive_bcs (ss, -20 C, 1.08 V, passives bcs) and ff_passive_wcs (ff,
@@ -225,7 +225,7 @@ row.
      - met
    * - model_agreement, array_steps
      - at most 1 dB, 0.5 LSB
-     - 0.20 dB, ss_hot_low, and under 0.001 LSB
+     - 0.18 dB, ss_hot_low, and under 0.001 LSB
      - met
    * - range_grid, range_edges
      - at least 15 dB
@@ -233,20 +233,25 @@ row.
      - met, stretch of 20 dB missed at every crossing
    * - noise_figure_grid
      - at most 5 dB
-     - 5.32 dB at 2.0 GHz, ss_hot_low, and 5.11 dB, ff_passive_wcs
-     - missed; ss_hot_low is kept as the row noise_figure_grid_slow_hot
-       (slow_cold at 85 C), and ff_passive_wcs, which the locked corners
-       cannot set, as an own item in signoff/pending
+     - 5.32 dB at 2.0 GHz, ss_hot_low, and 5.00 dB (4.995), ff_passive_wcs
+     - missed at ss_hot_low, which is kept as the row
+       noise_figure_grid_slow_hot (slow_cold at 85 C); met at
+       ff_passive_wcs, where the model's new pairs gave 5.11 dB before
    * - model_miss rows
      - at most 1 LSB
-     - 1 LSB at 0.5 GHz, 3 LSB at 1.0 GHz (ss_passive_bcs) and 2 LSB at
-       1.6 GHz (ss_hot_low)
-     - missed at 1.0 GHz at a crossing that the locked corners cannot set,
-       which stands as an own item in signoff/pending; 1.6 GHz is missed
-       at fast_hot too
+     - 2 LSB at 0.5, 1.0 and 1.6 GHz at ss_hot_low, at most 1 LSB at every
+       other crossing (3 LSB at 1.0 GHz at ss_passive_bcs before the model
+       took OUT's admittance)
+     - missed at ss_hot_low (slow_cold at 85 C), which stands as an own
+       item in signoff/pending
    * - code_margin, source_headroom
      - at least 2 LSB, 0.05 V
      - 0 LSB at every crossing, and -0.138 V, ss_hot_low
+     - missed, as at the locked corners (signoff/pending)
+   * - output_headroom
+     - at least 0.05 V
+     - -0.242 V (XMGD), ss_hot_low; the SUB PMOS -0.054 V and the H2 sink
+       -0.132 V at ff_hot_low
      - missed, as at the locked corners (signoff/pending)
 
 No block stopped working at a crossing. The binding supply_gain row is

@@ -82,14 +82,17 @@ there.
 2. Attempts on the stack
 ------------------------
 
-Each attempt below was run on a working copy of the circuit with
-goshrx_lna and goshrx_hpf1 extracted, by the grid bench at slow_cold
-(``signoff sim signoff/goshrx.toml grid --corner slow_cold``, which fits
-the model in place and trims every grid f1) and by an operating-point deck
-of the whole circuit in state 3 with rejection on. The grid bench of the
-circuit as built gives 16.5 dB worst rejection and a noise figure of
-4.98 dB at slow_cold (5.32 dB at 85 C) in the CI run of ff86d2b. No
-attempt was kept.
+Each attempt was run on a working copy of the circuit with goshrx_lna and
+goshrx_hpf1 extracted. Its margins come from an operating-point deck of
+the whole circuit in state 3 with rejection on at codes 16/16 (the
+headroom bench for the last attempt), and its rejection and noise figure
+from the grid bench at slow_cold (``signoff sim signoff/goshrx.toml grid
+--corner slow_cold``, which fits the model in place and trims every grid
+f1), except the first attempt, whose noise figure is from .noise at the
+release's trimmed pairs, and the last, which also ran the trim bench at
+fast_hot. The grid bench of the circuit as built gives 16.5 dB worst
+rejection and a noise figure of 4.98 dB at slow_cold (5.32 dB at 85 C)
+in the CI run of ff86d2b. No attempt was kept.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +124,34 @@ attempt was kept.
        85 C), with H1's code at its stop from 1.0 GHz in state 2 and from
        1.9 GHz in state 3, because H2's larger gate-source capacitance
        moves the null below the arrays' range
+   * - H2's current fed into OUT by its own PMOS source from vdd
+       (320/0.25 um, 110 ohm), the SUB header cut to the SUB's share and
+       the swap sink taken off OUT
+     - SUB PMOS at 1.63 mA against 5.34 mA at fast_hot (saturation voltage
+       0.27 against 0.39 V); OUT, S2 and the margins under OUT unchanged
+     - worst rejection 17.66 dB, wanted_loss_grid 3.83 dB and noise
+       figure 5.56 dB (6.06 dB at 85 C): the feed's noise, about 4kT/R,
+       exceeds what the SUB PMOS saves, and its drain adds about 0.15 pF
+       at OUT
+   * - H2's gate feed XMGD and its diode XMGC widened from 8 to 80 um
+       (L = 1 um), so that XMGD runs in weak inversion
+     - worst device under OUT -0.025 V (SUB PMOS) at tt, -0.084 V (XMGD)
+       at slow_cold and -0.078 V (H2 sink) at fast_hot, against -0.127,
+       -0.196 and -0.096 V as built; H2's margin at tt falls to 0.001 V,
+       because S2 rises with the replica's current
+     - worst rejection 16.75 dB and noise figure 4.99 dB (5.36 dB at
+       85 C); the trim bench at fast_hot misses model_miss_1g0 by 1 LSB
+       (2 LSB), a row that the release meets
 
 Widening H2 keeps its transconductance at a lower current and frees about
 0.1 V under OUT at fast_hot, but it moves the null across the arrays, so
-it belongs with the arrays' new ranges of the coarse trim. Neither
-attempt frees the SUB PMOS, whose drain at OUT is set by the SUB NMOS's
-gate-source voltage and whose gate is fixed near vss, so OUT must become
-a set point first.
+it belongs with the arrays' new ranges of the coarse trim. A feed that
+takes H2's current past the SUB header frees the SUB PMOS but costs more
+noise than the PMOS saves. A weak-inversion gate feed brings XMGD within
+reach at tt and fast_hot but not at slow_cold, where H2's gate sits
+0.13 V below vdd. None of them frees the SUB PMOS at fast_hot, whose drain
+at OUT is set by the SUB NMOS's gate-source voltage and whose gate is
+fixed near vss, so OUT must become a set point as well.
 
 3. Output stage plan
 --------------------

@@ -32,26 +32,26 @@ starting from the model's code pair for the band state.
 ## 1 Results
 
 The table gives every row of the specification and the project's own rows
-at the three corners, from the clean-clone CI run of commit e423338
+at the three corners, from the clean-clone CI run of commit f57a99f
 (`.ci/run`, which ends in `signoff run` on every configuration; the report of
-goshrx is build/signoff/goshrx/spec/table.md). Every analog bench simulates
+goshrx is build/signoff/goshrx/spec/table.md), which passed in 13 min 59 s on
+8 cores with an empty HOME. Every analog bench simulates
 goshrx_lna and goshrx_hpf1 extracted from their drawn layout (capacitance
 only, parallel fingers merged), and goshrx_bias, goshrx_sub and goshrx_hpf2 on
 their schematics, which are not drawn. Each rejection row runs in the band
 state of its f1. The function rows run at the code that hr_search found with
 its readings taken on that circuit. Every binding row of the specification is
 met at every corner and on the mismatch samples, and the five planted faults
-are caught. Five own rows are missed and stand in signoff/pending, which CI
-prints: code_margin, model_miss_1g6 and source_headroom (with its mismatch
-row) after three recorded attempts each (doc/attempts), and
-noise_figure_grid_slow_hot, kept from the crossed corners. Three misses at
-crossed corners that the locked corners cannot set stand there as the
-project's own items. The CI run of commit e423338
-stopped after goshrx's sign-off on one stale line of signoff/pending (a
-model_miss row that the run met). A second clean-clone run at commit
-b119bc0, with that line removed and these documents, gave the same figures
-for every row, SIGNOFF OPEN for goshrx and SIGNOFF PASS for goshrx_lna and
-goshrx_hpf1, in 24 min 35 s on 8 cores with an empty HOME.
+are caught. Six own rows are missed and stand in signoff/pending, which CI
+prints: code_margin, source_headroom and output_headroom (each with its
+mismatch row) after three recorded attempts each (doc/attempts), and
+noise_figure_grid_slow_hot, which two of the output stack's attempts also
+ran at 85 C. The output stack does not fit the supply with
+50 mV for every device at tt and fast_hot, and the attempts that free it
+cost noise figure at the top of state 3 or move the null off the arrays
+(doc/notes/output.rst). Two misses at crossed corners stand there as the
+project's own items (design notes, section 4). The run gave
+SIGNOFF OPEN for goshrx and SIGNOFF PASS for goshrx_lna and goshrx_hpf1.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -71,19 +71,19 @@ goshrx_hpf1, in 24 min 35 s on 8 cores with an empty HOME.
 | function_rejection | ≥ 15 dB | 20.7 | 19.4 | 19.6 |
 | stability | ≥ 45 deg | 86.8 | 83.3 | 89.3 |
 | startup | ≤ 20 us | 4.44 | 6.66 | 3.01 |
-| model_agreement | ≤ 1 dB | 0.09 | 0.12 | 0.10 |
+| model_agreement | ≤ 1 dB | 0.15 | 0.14 | 0.10 |
 | rejection_0g5, _1g0, _1g6 on 5 mismatch samples (tt) | ≥ 15 dB | 19.3, 20.3, 20.2 (worst) |  |  |
 | reference_line on 5 mismatch samples (tt) | ≤ 5 % | 0.97 (worst) |  |  |
-| logic_bench (657 cases around the model) | 0 failures | 0 |  |  |
+| logic_bench (653 cases around the model) | 0 failures | 0 |  |  |
 | logic_steps | ≤ 64 | 64 |  |  |
 | logic_reset | 0 unknown bits | 0 |  |  |
 | flow_violations | 0 | 0 |  |  |
 | flow_setup_slow, flow_hold_slow | ≥ 0 ns | 2.093, 0.325 |  |  |
 | flow_setup_fast, flow_hold_fast | ≥ 0 ns | 3.084, 0.109 |  |  |
-| range_grid, range_edges (own, 0.1 GHz grid and state edges) | ≥ 15 dB | 17.9 | 16.5 | 16.8 |
-| noise_figure_grid (own, at f1, rejection on) | ≤ 5 dB | 4.90 | 4.98 | 4.90 |
+| range_grid, range_edges (own, 0.1 GHz grid and state edges) | ≥ 15 dB | 17.9 | 16.5 | 16.9 |
+| noise_figure_grid (own, at f1, rejection on) | ≤ 5 dB | 4.90 | 4.98 | 4.80 |
 | noise_figure_grid_slow_hot (own, slow_cold at 85 C) | ≤ 5 dB |  | 5.32, missed |  |
-| wanted_loss_grid, wanted_gain_grid (own) | ≤ 3 dB, ≥ -1 dB | 1.19, -0.68 | 0.87, -0.79 | 1.72, -0.42 |
+| wanted_loss_grid, wanted_gain_grid (own) | ≤ 3 dB, ≥ -1 dB | 1.19, -0.68 | 0.87, -0.93 | 1.60, -0.42 |
 | code_margin (own) | ≥ 2 LSB | 0, missed | 0, missed | 0, missed |
 | band_lines (own) | ≤ 5 % | 2.9 | 4.0 | 2.2 |
 | search_rejection_0g5, _1g0, _1g6 (own, hr_search on the transistors) | ≥ 15 dB | 19.9, 20.9, 20.8 | 16.5, 19.5, 20.3 | 23.0, 20.0, 18.5 |
@@ -91,14 +91,17 @@ goshrx_hpf1, in 24 min 35 s on 8 cores with an empty HOME.
 | search_loss_0g5, _1g0, _1g6 (own) | ≤ 3 dB | 0.06, 0.11, 0.89 | 0.25, 0.14, 0.98 | 0.26, 0.65, 1.72 |
 | search_readings (own) | ≤ 64 | 13 | 30 | 40 |
 | h1_highpass (own) | ≥ 30 deg | 50.8 | 38.4 | 53.0 |
-| wanted_loss_0g5, _1g0, _1g6 (own) | ≤ 3 dB | 0.04, 0.08, 0.80 | 0.22, 0.07, 0.77 | 0.26, 0.61, 1.45 |
+| wanted_loss_0g5, _1g0, _1g6 (own) | ≤ 3 dB | 0.04, 0.08, 0.80 | 0.22, 0.07, 0.77 | 0.26, 0.61, 1.37 |
 | h1_headroom (own) | ≥ 0.1 V | 0.226 | 0.324 | 0.122 |
-| source_headroom (own) | ≥ 0.05 V | -0.016, missed | -0.015, missed | -0.095, missed |
+| source_headroom (own, H path sources) | ≥ 0.05 V | -0.016, missed | -0.015, missed | -0.095, missed |
+| output_headroom (own, every device under OUT) | ≥ 0.05 V | -0.127, missed | -0.196, missed | -0.096, missed |
+| output_headroom on 5 mismatch samples (own) | ≥ 0.05 V | -0.135 (worst), missed |  |  |
+| power in states 0, 1, 2, 3 (printed beside the power row) |  | 8.79, 8.78, 10.24, 12.47 mW |  |  |
 | array_steps (own) | ≤ 0.5 LSB | 0.000 | 0.000 | 0.000 |
 | supply_gain_slow_hot (own, 85 C) | ≤ -3 dB |  | -6.93 |  |
-| model_miss_0g5, _1g0, _1g6 (own) | ≤ 1 LSB | 0, 0, 0 | 0, 0, 0 | 0, 0, 3 (missed) |
-| model_miss on 5 mismatch samples (own) | ≤ 1 LSB | 0, 1, 1 (worst) |  |  |
-| range_grid_stretch (own stretch, gates nothing) | ≥ 20 dB | 17.9, missed | 16.5, missed | 16.8, missed |
+| model_miss_0g5, _1g0, _1g6 (own) | ≤ 1 LSB | 0, 0, 0 | 1, 0, 0 | 0, 0, 0 |
+| model_miss on 5 mismatch samples (own) | ≤ 1 LSB | 1, 1, 1 (worst) |  |  |
+| range_grid_stretch (own stretch, gates nothing) | ≥ 20 dB | 17.9, missed | 16.5, missed | 16.9, missed |
 
 The rejection rows take exactly the best of the model's code pair and its
 one-LSB neighbours, as the specification defines them. The drawn blocks
@@ -123,8 +126,9 @@ SG13G2 kit under PDK_ROOT and signoff of the chip workplace):
 
 `.ci/run` installs make and GNU time (which the flow wraps around each step) where they are missing, and calls `make test`. One bench at one corner is `make sim BENCH=ac CORNER=tt`.
 Two kinds of file are generated and committed with their generators: the
-model's parameter table (`make fit`, tools/fit_model.py, which runs the model
-bench at each corner and on the typical corner's mismatch samples) and the
+model's parameter table goshrx/model_table.py (`make fit`,
+tools/fit_model.py, which runs the model bench at each corner and on the
+typical corner's mismatch samples) and the
 datasheet plots (`make plots`, tools/plot_datasheet.py, from the grid tables
 of the last `make test` and a run of the curves bench, which CI does not run).
 
