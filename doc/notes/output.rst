@@ -182,6 +182,14 @@ H2, whose threshold is 0.47 V at L = 0.18 um against 0.51 V at 0.13 um
 at slow_cold, from the gm/ID tables), which changes the H path and is
 taken with the arrays' ranges.
 
+The review of the plan (design review, section 7) worked the window for
+OUT with every device placed ideally. It is -17 mV at tt and -92 mV at
+fast_hot in state 3 with 50 mV for every device, so the loop and the set
+points alone cannot meet output_headroom at those corners, and the plan
+was not built. Its amplifier must draw the shift current from a
+high-impedance source with a pole below 100 kHz (case 49), and its
+replica must run with rejection off (case 48).
+
 4. Rows
 -------
 
