@@ -753,7 +753,7 @@ def fit_points(freqs, band):
     return [index for index, freq in enumerate(freqs) if low - 1 <= freq <= high + 1]
 
 
-def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS, loads=None, start=None):
+def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS, loads=None):
     """Least squares on the complex log of the H path at the fit pairs, every band state.
 
     Each point is weighted by the H path over g_sub there, capped at 1, so
@@ -762,8 +762,7 @@ def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS, loads=Non
     and 3f1 of the agreement rows count ROW_WEIGHT times more, because the
     trimmed rejection is a ridge whose top a small error there moves by
     several LSB.  loads (see loaded_targets) adds the loaded gain of each
-    state at the rows' f1 and 3f1, weighted by LOADED_WEIGHT, and start is
-    a start in place of the table itself.
+    state at the rows' f1 and 3f1, weighted by LOADED_WEIGHT.
     """
     freqs, measured = h_data
     codes = {band: np.array(pairs[band]) for band in STATES}
@@ -795,8 +794,7 @@ def fit_inplace(table, h_data, pairs, max_evaluations=MAX_EVALUATIONS, loads=Non
 
     lower, upper = bounds(table)
     # trf needs a start strictly inside its bounds
-    start = np.zeros(len(FREE)) if start is None else np.array([start[name] for name in FREE])
-    start = np.clip(start, np.array(lower) + 0.01, np.array(upper) - 0.01)
+    start = np.clip(np.zeros(len(FREE)), np.array(lower) + 0.01, np.array(upper) - 0.01)
     result = least_squares(residual, start, bounds=(lower, upper), max_nfev=max_evaluations, x_scale="jac")
     if not np.all(np.isfinite(result.x)):
         raise spice.SpiceError(f"in-place fit failed: {result.message}")
