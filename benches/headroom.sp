@@ -46,7 +46,6 @@ R2b4   hi    h2_b4    1k
 * are judged with rejection on, the swap sink with rejection off, and the
 * SUB pair in both modes.
 set high = "$&vdd_level"
-let worst = 10
 let w_sub_nmos = 10
 let w_sub_pmos = 10
 let w_h2 = 10

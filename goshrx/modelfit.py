@@ -843,8 +843,7 @@ def loaded_targets(main_freqs, short, loaded):
 def loaded_ratio(corner, band, load):
     """Model's loaded gain at the loaded pair over its gain with H2's gate grounded."""
     values = []
-    for freq, total in zip(load["freqs"], load["total"]):
-        y = total - complex(model.drain_admittance(freq, MIDDLE, MIDDLE, corner, band))
+    for freq, total, y in zip(load["freqs"], load["total"], out_load(load["freqs"], load["total"], corner, band)):
         voltage = complex(model.out_voltage(freq, *load["pair"], corner, band, load=y))
         values.append(-voltage * total / complex(model.g_sub(freq, corner, band)))
     return np.array(values)
