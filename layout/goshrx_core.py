@@ -379,11 +379,23 @@ def matched_row(cell, xc, y, kind, w, l, pattern, strap=None):
         else:
             segments.append([net, sx, sx])
 
-    # straps, each broken where a strip of another net shares its band
-    for (name, side), left, right in segments:
-        pad = max(0.0, 0.6 - (right + 0.21 - left)) / 2
+    # straps, each broken where a strip of another net shares its band. A
+    # strap of one strip is widened to 0.6 um, evenly where there is room
+    # and away from a strap in its band that would come closer than 0.24 um,
+    # the Metal2 space beside a line wider than 0.39 um (M2.e)
+    edge = {"s": -1e9, "d": -1e9}
+    for k, ((name, side), left, right) in enumerate(segments):
+        x0, x1 = left - 0.025, right + 0.185
+        later = [segment[1] - 0.025 for segment in segments[k + 1:] if segment[0][1] == side]
+        room = (max(0.0, x0 - edge[side] - 0.24), max(0.0, later[0] - 0.24 - x1) if later else 1e9)
+        pad = max(0.0, 0.6 - (x1 - x0))
+        low = min(pad / 2, room[0])
+        high = min(pad - low, room[1])
+        low = min(pad - high, room[0])
         band = bands[side]
-        devices[name][side].append(box(cell, "m2", left - 0.025 - pad, band[0], right + 0.185 + pad, band[1]))
+        strap = box(cell, "m2", x0 - low, band[0], x1 + high, band[1])
+        edge[side] = strap[2]
+        devices[name][side].append(strap)
 
     # implant of the PMOS
     if kind == "p":

@@ -419,6 +419,15 @@ XRZ below XCF2
   plate. It was seen on the plot before any check ran, and the Metal4 now
   steps up into the plate.
 
+XMD1's source strap beside the XMO1 strap
+  XMD1 has one finger, so its source strap covers a single strip and was
+  widened to 0.6 um evenly about it. That brought it 0.225 um from the
+  14.7 um XMO1 source strap one pitch to its left, under the 0.24 um that
+  M2.e asks beside a line wider than 0.39 um over a run of more than 1 um.
+  A strap of one strip is now widened on the side with room, so it keeps
+  its 0.6 um and lies 0.24 um from the XMO1 strap, and XRD1 below follows
+  its source 0.015 um to the right.
+
 6. Kit traps
 ------------
 
@@ -429,3 +438,10 @@ straight (XRGB at 27.42 um and XR1 at 15.8 um too), so no bend correction
 applies, and
 rppd and rhigh carry EXTBlock, rhigh with both nSD and pSD. The
 capacitors have no guard ring, so each one extracts as a cap_cmim.
+
+The kit's KLayout deck, run here on its metal2 table, passed the 0.225 um
+gap between XMD1's and XMO1's source straps above, although both straps
+are wider than 0.39 um and run side by side for 3.28 um. A KLayout space
+check at 0.24 um over runs of more than 1 um on merged Metal2 finds it, so
+a clean run of the deck does not show that a wide strap keeps its M2.e
+spacing.
